@@ -1,0 +1,34 @@
+comp_low bench: discharge-end loop delay and supply over one ramp cycle
+.param vdd=3.3
+.param vh=1.72
+.param vl=0.57
+.param ibias=1u
+.param rise=1e6
+.param fall=11.5e6
+.param vtop={vh+0.02}
+.param vbot={vl-0.046}
+.param tpeak={(vtop-vbot)/rise}
+.param ttrough={tpeak+(vtop-vbot)/fall}
+
+VDDC VDDC 0 {vdd}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VVL VL 0 {vl}
+VRST RST 0 0
+VRAMP RAMP 0 pwl(0 {vbot} {tpeak} {vtop} {ttrough} {vbot} {2*ttrough} {vtop})
+VR R 0 pwl(0 0 {tpeak-5n} 0 {tpeak-4n} {vdd} {tpeak+10n} {vdd} {tpeak+11n} 0)
+IBP IBP 0 {ibias}
+
+XCMP VL RAMP IBP S VDDC VSS comp_low
+XLAT S R RST CLK CHGB DIS VDD VSS rs_latch
+CCLK CLK 0 100f
+CCHG CHGB 0 10f
+CDIS DIS 0 10f
+
+.tran 0.2n {ttrough+100n}
+.meas tran tvl when v(RAMP)={vl} fall=1
+.meas tran tdis when v(DIS)={vdd/2} fall=1 from={tpeak}
+.meas tran icomp avg i(VDDC) from=0 to={ttrough}
+.meas tran delay_ns param='(tdis-tvl)*1e9'
+.meas tran supply_ua param='-icomp*1e6'
+.end

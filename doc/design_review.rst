@@ -1,0 +1,54 @@
+Design review findings
+======================
+
+The findings R1 to R8 of the design review of the plan, each with the case that failed, the fix taken and where it is covered. A stage named in the last column is a later stage of the plan, and the finding stays open until that stage lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Seven corners of four benches that each trim again come to about 200 extracted transients, which is more simulation than CI has on two cores.
+     - serious
+     - One osc bench trims once for each corner and reuses the code, the code is predicted from a period model, the SciPy settle stays out of CI, and every stage has a time budget.
+     - ``.ci/run`` prints the wall time of each stage and the ngspice run count now. The osc bench and the 20 s timing of one extracted transient come with the top cell (stage 3).
+   * - R2
+     - An optimiser stop in CI can round widths to other grid points on another machine, so CI would sign off netlists that differ from the committed ones.
+     - serious
+     - The settled sizes file is committed and is the source of netlists and layouts, CI compares the regenerated netlists byte for byte, and pool results are collected by key.
+     - The sizing tool and its ``[[rebuilt]]`` entry, with the shuffled-completion executor test (stage 2).
+   * - R3
+     - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
+     - serious
+     - The amplifier tail is fed from its own rppd resistor to VDD. A power-up bench starts every node at 0 V, and a nodeset operating point looks for a second solution.
+     - vi_ref and the powerup bench (stage 3), listed in ``signoff/pending`` as ``open:bench:powerup``.
+   * - R4
+     - The discharge-end delay lengthens the period 12.5 times over, so slow comparators push the slow corner past code 31.
+     - serious
+     - The trim range comes from simulated corner periods with 2% left at each end, the spread of the comp_low delay is capped at 1.5 ns, the comparators are biased from the trimmed master current, and the osc bench fails when the search ends at code 0 or 31.
+     - The ``comp_low_delay`` row and the ``comp_low_delay_spread`` goal in ``signoff/pwm800k.toml`` (``benches/comp_low.sp``) hold the delay and its spread over all seven corners now. The code figure comes with the osc bench (stage 5).
+   * - R5
+     - The trim residual left out the DNL, so a DAC that only meets the DNL row can leave the period 1.6% off at the low codes.
+     - moderate
+     - The residual is budgeted as (1 + DNL)/2 of a step, the unit sources are sized for 0.25 LSB at 4 sigma, and B is about 50.
+     - The trim residual study of 40 mismatch samples at ff_bcs and ss_bcs (stage 4), listed as ``open:study:trim_residual``.
+   * - R6
+     - RST pulled RAMP to 0 V, so the first charge ran to 1.74 us and the state of the switches with S and R both high was undefined.
+     - moderate
+     - The I1 switch is driven from Q and the I2 switch from QB, so with S and R both high under RST both switches are off and RAMP stays near VL.
+     - The rs_latch rows in ``signoff/pwm800k.toml`` (``benches/rs_latch.sp``): both drives off with S and R high under RST, RST asserted mid-charge and mid-discharge, and release into a charge. The first-cycle figure comes with the osc bench (stage 5).
+   * - R7
+     - At ss_wcs and 125 C the comparators are 30 to 40% slower, and the ramp reaches the upper limit, but the crossing list paired slow only with cold.
+     - moderate
+     - ss_wcs at 125 C, at 3.3 V and at 3.0 V, joins the crossings, and the drift runs print the ramp amplitude and the discharge time.
+     - The cell benches at ss_wcs, 125 C and 3.0 V (doc/design.md, Crossings). The oscillator crossings come with stage 6, listed as ``open:study:corner_crossings``.
+   * - R8
+     - The supply table counted I2, whose charge is the charge that I1 delivered, and named the wrong worst corner, and the drift at 125 C was underestimated.
+     - moderate
+     - Both tables were corrected in the plan, and the margins still hold.
+     - The comparator supply rows now (each averaged over one ramp cycle). The supply and drift figures of the osc bench at every corner come with stage 5.

@@ -1,0 +1,160 @@
+import re
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+import kit
+
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+PARAMETERS = {"w", "l", "ng", "m"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width_nm: int
+    length_nm: int
+    fingers: int
+    multiplier: int
+    where: str
+
+    @property
+    def pcell(self):
+        return kit.MOS[self.model]["pcell"]
+
+    @property
+    def cell_name(self):
+        return kit.mos_cell_name(self.pcell, self.width_nm, self.length_nm, self.fingers)
+
+    @property
+    def terminals(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name.lower() == name.lower():
+                return device
+        raise NetlistError(f"{self.name} has no device {name}")
+
+
+def nanometres(text, where, line):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a size: {line}")
+    try:
+        value = Decimal(match.group(1)).scaleb(SCALES[(match.group(2) or "").lower()] + 9)
+    except InvalidOperation:
+        raise NetlistError(f"{where}: {text!r} is not a size: {line}") from None
+    if value != value.to_integral_value() or value % kit.GRID_NM:
+        raise NetlistError(f"{where}: {text} is off the {kit.GRID_NM} nm grid: {line}")
+    return int(value)
+
+
+def whole_number(text, where, line):
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise NetlistError(f"{where}: {text!r} is not a whole count: {line}")
+    return int(text)
+
+
+def parse_device(line, where="line"):
+    """One MOS line, such as XM1 D G S B sg13_hv_nmos w=1u l=0.45u ng=1."""
+    words = line.split()
+    positional = [word for word in words if "=" not in word]
+    named = [word for word in words if "=" in word]
+    if not words or words[0][0] not in "xX" or len(positional) != 6 or words[: len(positional)] != positional:
+        raise NetlistError(f"{where}: not a device line of the form X D G S B MODEL w= l= [ng=] [m=]: {line}")
+    name, drain, gate, source, bulk, model = positional
+    if model.lower() not in kit.MOS:
+        raise NetlistError(f"{where}: unknown device {model}: {line}")
+    values = {}
+    for word in named:
+        key, _, value = word.partition("=")
+        key = key.lower()
+        if key not in PARAMETERS or not value or key in values:
+            raise NetlistError(f"{where}: unexpected parameter {word!r}: {line}")
+        values[key] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: no {key}= given: {line}")
+    width = nanometres(values["w"], where, line)
+    length = nanometres(values["l"], where, line)
+    fingers = whole_number(values.get("ng", "1"), where, line)
+    multiplier = whole_number(values.get("m", "1"), where, line)
+    if length < kit.MOS[model.lower()]["min_length_nm"]:
+        raise NetlistError(f"{where}: l={values['l']} is under the kit's least length: {line}")
+    # The kit's least finger is 0.3 um; under it the PCells draw some fingers without contacts.
+    if width % fingers or width // fingers < kit.MIN_FINGER_NM:
+        raise NetlistError(f"{where}: each of {fingers} fingers must be whole nm and at least 0.3 um: {line}")
+    return Device(name, drain, gate, source, bulk, model.lower(), width, length, fingers, multiplier, where)
+
+
+def logical_lines(path):
+    """(line number, text) with continuation lines joined and comments dropped."""
+    joined = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        text = raw.split(";")[0].split("$ ")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:].strip())
+        else:
+            joined.append((number, text))
+    return joined
+
+
+def read_subcircuits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} is missing")
+    found, current = [], None
+    for number, text in logical_lines(path):
+        where = f"{path.name}:{number}"
+        word = text.split()[0].lower()
+        if word == ".subckt":
+            if current:
+                raise NetlistError(f"{where}: .subckt inside {current.name}: {text}")
+            parts = text.split()
+            if len(parts) < 2:
+                raise NetlistError(f"{where}: .subckt with no name: {text}")
+            current = Subcircuit(parts[1], [part for part in parts[2:] if "=" not in part])
+        elif word == ".ends":
+            if not current:
+                raise NetlistError(f"{where}: .ends with no .subckt: {text}")
+            found.append(current)
+            current = None
+        elif word.startswith("."):
+            continue
+        else:
+            device = parse_device(text, where)
+            if not current:
+                raise NetlistError(f"{where}: device outside a .subckt: {text}")
+            current.devices.append(device)
+    if current:
+        raise NetlistError(f"{path.name}: {current.name} has no .ends")
+    return found
+
+
+def read_subcircuit(path, name=None):
+    subcircuits = read_subcircuits(path)
+    name = name or Path(path).stem
+    for subcircuit in subcircuits:
+        if subcircuit.name == name:
+            return subcircuit
+    raise NetlistError(f"{path} has no .subckt {name}")

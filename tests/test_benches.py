@@ -1,0 +1,90 @@
+import shutil
+import subprocess
+
+import pytest
+
+from spicerun import ROOT, SimulationError, run_deck
+
+BENCHES = ROOT / "benches"
+NETLIST = ROOT / "netlist/pwm800k"
+CASES = ROOT / "tests/cases"
+FAULTS = ROOT / "tests/faults"
+LATCH_ROWS = ("set_ok", "reset_ok", "rst_both_off", "rst_hold", "rst_s_both_off",
+              "release_ok", "rst_mid_charge", "rst_mid_discharge")
+
+
+@pytest.fixture(scope="module")
+def latch_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    return run_deck(BENCHES / "rs_latch.sp", [NETLIST / "rs_latch.spice"], folder)
+
+
+# LATCH BENCH
+def test_latch_bench_passes_the_drawn_latch(latch_tt):
+    assert {name: latch_tt[name] for name in LATCH_ROWS} == {name: 1.0 for name in LATCH_ROWS}
+    assert 0.1 < latch_tt["s_to_dis_ns"] < 1.0
+
+
+def test_latch_bench_catches_i2_drive_from_q(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "netlist").mkdir(parents=True)
+    shutil.copytree(NETLIST, copy / "netlist/pwm800k")
+    patch = FAULTS / "rs_latch_dis_from_q.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=copy, check=True)
+    figures = run_deck(BENCHES / "rs_latch.sp", [copy / "netlist/pwm800k/rs_latch.spice"], tmp_path / "run")
+    assert figures["rst_both_off"] == 0.0
+    assert figures["rst_s_both_off"] == 0.0
+    assert figures["set_ok"] == 1.0
+
+
+# LOOP DELAY AGAINST A KNOWN OFFSET
+def test_comp_low_delay_is_offset_over_slope_plus_latch(tmp_path, latch_tt):
+    figures = run_deck(BENCHES / "comp_low.sp", [CASES / "ideal_comp_low.spice", NETLIST / "rs_latch.spice"], tmp_path)
+    expected = 23e-3 / 11.5e6 * 1e9 + latch_tt["s_to_dis_ns"]
+    assert figures["delay_ns"] == pytest.approx(expected, abs=0.15)
+
+
+def test_comp_high_delay_is_offset_over_slope_plus_latch(tmp_path, latch_tt):
+    figures = run_deck(BENCHES / "comp_high.sp", [CASES / "ideal_comp_high.spice", NETLIST / "rs_latch.spice"], tmp_path)
+    expected = 10e-3 / 1e6 * 1e9 + latch_tt["r_to_chgb_ns"]
+    assert figures["delay_ns"] == pytest.approx(expected, abs=0.3)
+
+
+# SUPPLY INCLUDES THE BIAS INPUT
+def test_comp_low_supply_counts_load_and_bias(tmp_path):
+    figures = run_deck(BENCHES / "comp_low.sp", [CASES / "ideal_comp_low.spice", NETLIST / "rs_latch.spice"], tmp_path)
+    assert figures["supply_ua"] == pytest.approx(5 + 1, abs=0.05)
+
+
+def test_comp_high_supply_counts_load_and_bias(tmp_path):
+    figures = run_deck(BENCHES / "comp_high.sp", [CASES / "ideal_comp_high.spice", NETLIST / "rs_latch.spice"], tmp_path)
+    assert figures["supply_ua"] == pytest.approx(5 + 0.5, abs=0.05)
+
+
+# INPUTS THAT MUST FAIL
+def test_stuck_comparator_gives_no_delay(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(BENCHES / "comp_low.sp", [CASES / "stuck_comp_low.spice", NETLIST / "rs_latch.spice"], tmp_path)
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no cell netlist"):
+        run_deck(BENCHES / "comp_low.sp", [tmp_path / "absent.spice"], tmp_path)
+
+
+def test_unknown_subcircuit_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(BENCHES / "comp_low.sp", [NETLIST / "rs_latch.spice"], tmp_path)
+
+
+def test_garbled_bench_fails(tmp_path):
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text((BENCHES / "rs_latch.sp").read_text().replace(".tran 50p 900n", ".tran fifty 900n"))
+    with pytest.raises(SimulationError):
+        run_deck(garbled, [NETLIST / "rs_latch.spice"], tmp_path / "run")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice"):
+        run_deck(BENCHES / "rs_latch.sp", [NETLIST / "rs_latch.spice"], tmp_path / "run")
