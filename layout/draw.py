@@ -311,11 +311,17 @@ class Cell:
 
 
 class Channel:
-    """Horizontal Metal1 tracks, one per net, reached from device terminals by vertical Metal2."""
+    """Horizontal Metal1 tracks, one per net, reached from device terminals by vertical Metal2.
+
+    An entry of nets may be a tuple of nets whose spans lie apart, which then share one track; an empty
+    tuple leaves a track free."""
 
     def __init__(self, cell, bottom, nets):
         self.cell = cell
-        self.y = {net: snap(bottom + TRACK_PITCH * (index + 0.5)) for index, net in enumerate(nets)}
+        self.y = {}
+        for index, entry in enumerate(nets):
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                self.y[net] = snap(bottom + TRACK_PITCH * (index + 0.5))
         self.top = snap(bottom + TRACK_PITCH * len(nets))
         self.span = {}
 

@@ -90,16 +90,24 @@ def test_unknown_device_fails():
 
 
 # RS_LATCH PORTS
+def kit_environment():
+    return dict(os.environ, PDK="ihp-sg13g2",
+                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+
+
 @pytest.fixture(scope="module")
-def rs_latch_gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("layout")
-    environment = dict(os.environ, PDK="ihp-sg13g2",
-                       KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-    library = folder / "devices.gds"
+def device_library(tmp_path_factory):
+    library = tmp_path_factory.mktemp("devices") / "devices.gds"
     subprocess.run(["klayout", "-zz", "-rd", f"output={library}", "-r", str(ROOT / "layout/devices.py")],
-                   check=True, env=environment, cwd=ROOT)
-    subprocess.run([sys.executable, str(ROOT / "layout/rs_latch.py"), "--library", str(library),
-                    "--output", str(folder)], check=True, env=environment, cwd=ROOT)
+                   check=True, env=kit_environment(), cwd=ROOT)
+    return library
+
+
+@pytest.fixture(scope="module")
+def rs_latch_gds(tmp_path_factory, device_library):
+    folder = tmp_path_factory.mktemp("layout")
+    subprocess.run([sys.executable, str(ROOT / "layout/rs_latch.py"), "--library", str(device_library),
+                    "--output", str(folder)], check=True, env=kit_environment(), cwd=ROOT)
     return folder / "rs_latch.gds"
 
 
@@ -120,3 +128,58 @@ def test_missing_device_library_fails(tmp_path):
     assert run.returncode != 0
     assert "devices.py" in run.stderr
     assert not (tmp_path / "rs_latch.gds").exists()
+
+
+# COMPARATOR PORTS
+COMPARATORS = ("comp_high", "comp_low")
+
+
+def build_comparator(cell, library, output, netlist=None):
+    command = [sys.executable, str(ROOT / f"layout/{cell}.py"), "--library", str(library), "--output", str(output)]
+    if netlist:
+        command += ["--netlist", str(netlist)]
+    return subprocess.run(command, capture_output=True, text=True, env=kit_environment(), cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def comparator_folder(tmp_path_factory, device_library):
+    folder = tmp_path_factory.mktemp("comparators")
+    for cell in COMPARATORS:
+        run = build_comparator(cell, device_library, folder)
+        assert run.returncode == 0, run.stderr
+    return folder
+
+
+@pytest.mark.parametrize("cell", COMPARATORS)
+def test_every_comparator_port_has_one_label(comparator_folder, cell):
+    ports = read_subcircuit(ROOT / f"netlist/pwm800k/{cell}.spice").ports
+    labels = Counter(draw.pin_labels(comparator_folder / f"{cell}.gds", cell))
+    assert labels == Counter(ports)
+
+
+@pytest.mark.parametrize("cell", COMPARATORS)
+def test_comparator_without_netlist_fails(tmp_path, device_library, cell):
+    run = build_comparator(cell, device_library, tmp_path, tmp_path / "none.spice")
+    assert run.returncode != 0
+    assert "none.spice is missing" in run.stderr
+    assert not (tmp_path / f"{cell}.gds").exists()
+
+
+def test_comparator_missing_a_device_fails(tmp_path, device_library):
+    netlist = tmp_path / "comp_low.spice"
+    lines = (ROOT / "netlist/pwm800k/comp_low.spice").read_text().splitlines()
+    netlist.write_text("\n".join(line for line in lines if not line.startswith("XMT6 ")) + "\n")
+    run = build_comparator("comp_low", device_library, tmp_path, netlist)
+    assert run.returncode != 0
+    assert "XMT6" in run.stderr
+    assert not (tmp_path / "comp_low.gds").exists()
+
+
+def test_comparator_part_missing_from_library_fails(tmp_path, device_library):
+    netlist = tmp_path / "comp_low.spice"
+    text = (ROOT / "netlist/pwm800k/comp_low.spice").read_text()
+    netlist.write_text(text.replace("TAIL VDD sg13_hv_pmos w=4u", "TAIL VDD sg13_hv_pmos w=5u"))
+    run = build_comparator("comp_low", device_library, tmp_path, netlist)
+    assert run.returncode != 0
+    assert "pmosHV_w2p5u_l0p5u_ng1" in run.stderr
+    assert not (tmp_path / "comp_low.gds").exists()

@@ -1,0 +1,473 @@
+import itertools
+import math
+from collections import Counter
+from dataclasses import dataclass, field
+
+import draw
+import kit
+from netlist import NetlistError, read_subcircuit
+
+SUPPLIES = ("VDD", "VSS")
+LOCAL = "TAIL"
+
+# SPACING IN UM
+UNIT_GAP = 0.21
+MARGIN = 0.3
+CHANNEL_MARGIN = 0.15
+GAP = 0.1
+TRACK_SPACE = 0.25
+# M1.e asks 0.22 um beside a gate bar, which is wider than 0.3 um.
+TRACK_CLEAR = 0.24
+PAD_REACH = draw.METAL1_SPACE + draw.GATE_PAD[1]
+METAL2_SPACE = 0.21
+METAL1_AREA = 0.09
+LINE_PITCH = draw.METAL2_WIDTH + METAL2_SPACE
+PAD_PITCH = draw.METAL2_VIA_PAD[1] + METAL2_SPACE
+# 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
+PATCH_LENGTH = 0.45
+FAST_WEIGHT = 4
+# Beyond this a gate drop gains little by going farther from its neighbours.
+GATE_REACH = 1.2
+
+
+@dataclass
+class Floorplan:
+    """Rows of the bottom ring from its rail to the channel, and of the top ring from the channel to its rail.
+
+    A row is a list of groups, a group a list of device names with None for a dummy. A name that repeats
+    is one device drawn in as many parts. A ring of two rows holds the TAIL track and a rail between them.
+    offset moves the top ring along x against the bottom one."""
+
+    name: str
+    bottom: list
+    top: list
+    bias: str
+    inputs: tuple
+    outputs: tuple
+    fast: tuple = ()
+    offset: float = 0
+
+
+@dataclass
+class Unit:
+    device: object
+    cell_name: str
+    group_start: bool
+
+
+@dataclass
+class Row:
+    units: list
+    facing: str
+    placed: list = field(default_factory=list)
+    rail: tuple = None
+
+    @property
+    def keepout(self):
+        return draw.union(*[placed.extent for placed in self.placed],
+                          *[pad for placed in self.placed for pad in placed.gate_pads])
+
+    @property
+    def active(self):
+        return draw.union(*[placed.activ for placed in self.placed])
+
+
+@dataclass
+class Drop:
+    """A Metal2 drop from a terminal to its net's track in the main channel, or in the local one given."""
+
+    net: str
+    point: tuple
+    below: bool
+    channel: object = None
+    wide: bool = True
+
+
+def part_cells(circuit, floorplan, library):
+    """The cell of each device: one drawn in k parts is k devices of w*m/k side by side."""
+    counts = Counter(name for rows in (floorplan.bottom, floorplan.top) for row in rows for group in row
+                     for name in group if name)
+    differ = {device.name for device in circuit.devices} ^ set(counts)
+    if differ:
+        raise SystemExit(f"{floorplan.name}: the floorplan and the netlist differ in {sorted(differ)}")
+    cells = {}
+    for name, parts in counts.items():
+        device = circuit.device(name)
+        total = device.width_nm * device.multiplier
+        if total % (parts * kit.GRID_NM):
+            raise SystemExit(f"{floorplan.name}: {name} of w={total} nm does not split into {parts} parts on the grid")
+        cell_name = kit.mos_cell_name(device.pcell, total // parts, device.length_nm, device.fingers)
+        if cell_name not in library:
+            raise SystemExit(f"{floorplan.name}: {name} in {parts} parts needs {cell_name}, which the device "
+                             f"library lacks; the netlist can give that size with m={parts}")
+        cells[name] = cell_name
+    return cells
+
+
+def active_size(library, cell_name):
+    box = draw.union(*draw.shapes(library[cell_name], "Activ"))
+    return draw.snap(box[2] - box[0]), draw.snap(box[3] - box[1])
+
+
+def below_pads(library, cell_name):
+    """How far the cell reaches past its gate pads, mirrored with the pads facing down."""
+    (_, _), (_, top) = library[cell_name].bounding_box()
+    return max(0, draw.snap(top - active_size(library, cell_name)[1] - PAD_REACH))
+
+
+def whole_tiles(pcell, keepout, facing):
+    """The inside of a ring around keepout, grown to whole tiles away from the channel."""
+    length = kit.TILE_LENGTH_NM / 1000
+    thickness = kit.TAP_THICKNESS_NM[pcell] / 1000
+    low, high = keepout[1] - MARGIN, keepout[3] + MARGIN
+    if facing == "up":
+        high = keepout[3] + CHANNEL_MARGIN
+        low = high - math.ceil((high - low) / length - 1e-9) * length
+    else:
+        low = keepout[1] - CHANNEL_MARGIN
+        high = low + math.ceil((high - low) / length - 1e-9) * length
+    width = keepout[2] - keepout[0] + 2 * MARGIN
+    spare = math.ceil((width + 2 * thickness) / length - 1e-9) * length - 2 * thickness - width
+    return draw.rect(keepout[0] - MARGIN - spare / 2, low, keepout[2] + MARGIN + spare / 2, high)
+
+
+def drop_boxes(drop, track, lift=0):
+    """The Metal2 of a drop: its line, and its pad at the track.
+
+    A wide pad lies across the line, so that drops from either side can end on neighbouring tracks; beside
+    a drop from the same side it would come too near, and the pad lies along the line instead. A drop
+    from above is raised by lift."""
+    x, y = drop.point[0], drop.point[1] + (0 if drop.below else lift)
+    half_width, half_height = draw.METAL2_VIA_PAD[1] / 2, draw.METAL2_VIA_PAD[0] / 2
+    if not drop.wide:
+        half_width, half_height = half_height, half_width
+    if drop.below:
+        low, high = y - draw.METAL2_VIA_PAD[1] / 2, track + half_height
+    else:
+        low, high = track - half_height, y + draw.METAL2_VIA_PAD[1] / 2
+    shortfall = draw.METAL2_AREA / draw.METAL2_WIDTH - (high - low)
+    if shortfall > 0:
+        low, high = (low - shortfall - draw.GRID, high) if drop.below else (low, high + shortfall + draw.GRID)
+    line = draw.rect(x - draw.METAL2_WIDTH / 2, low, x + draw.METAL2_WIDTH / 2, high)
+    return line, draw.around(x, track, half_width, half_height)
+
+
+def too_close(a, b):
+    return (max(a[0], b[0]) - min(a[2], b[2]) < METAL2_SPACE - 1e-6
+            and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6)
+
+
+class Comparator:
+    def __init__(self, floorplan, options):
+        self.plan = floorplan
+        try:
+            self.circuit = read_subcircuit(options.netlist, floorplan.name)
+        except NetlistError as error:
+            raise SystemExit(f"{floorplan.name}: {error}") from None
+        self.cell = draw.Cell(floorplan.name, options.library)
+        self.cells = part_cells(self.circuit, floorplan, self.cell.library)
+        self.drops = []
+        self.gates = []
+        self.bias_bar = None
+
+    def units(self, row):
+        found = []
+        for group in row:
+            for index, name in enumerate(group):
+                if name:
+                    found.append(Unit(self.circuit.device(name), self.cells[name], index == 0))
+                    continue
+                # A dummy takes the size of its nearest device in the group.
+                order = group[index + 1:] if index == 0 else group[index - 1::-1]
+                neighbour = next(other for other in order if other)
+                found.append(Unit(None, self.cells[neighbour], index == 0))
+        return found
+
+    def row_width(self, row_units):
+        return sum(active_size(self.cell.library, unit.cell_name)[0] + UNIT_GAP for unit in row_units) - UNIT_GAP
+
+    # ROWS
+    def place_row(self, row, left, low):
+        """Lowest Metal1 at y = low; the active edges toward the channel in line, so that gate pads line up."""
+        library = self.cell.library
+        height = max(max(active_size(library, unit.cell_name)[1] for unit in row.units), PATCH_LENGTH)
+        x = left
+        for index, unit in enumerate(row.units):
+            width, size = active_size(library, unit.cell_name)
+            if row.facing == "up":
+                origin, mirror = (x, low + height - size), False
+            else:
+                origin, mirror = (x, low + PAD_REACH + size), True
+            row.placed.append(self.cell.place(unit.cell_name, origin, mirror=mirror, device=unit.device))
+            x = draw.snap(x + width + UNIT_GAP)
+        for placed in row.placed:
+            if placed.device:
+                self.cell.gate_contact(placed, row.facing)
+        return draw.snap(low + height + PAD_REACH)
+
+    def ring(self, pcell, rows, facing, low, centre):
+        """The rows of one ring built upward from y = low, with the local tracks between two rows."""
+        supply = "VSS" if pcell == "ptap1" else "VDD"
+        built = [Row(self.units(row), facing) for row in rows]
+        local = None
+        for index, row in enumerate(built):
+            low = self.place_row(row, draw.snap(centre - self.row_width(row.units) / 2), low)
+            if index == 0 and len(built) == 2:
+                # Free tracks keep TAIL off the bias bar and the rail, its largest couplings.
+                nets = [(), LOCAL, (), supply] if facing == "up" else [supply, (), LOCAL, ()]
+                local = draw.Channel(self.cell, low + TRACK_CLEAR - draw.TRACK_WIDTH / 2, nets)
+                low = draw.snap(local.top + TRACK_CLEAR - draw.TRACK_WIDTH / 2)
+        boxes = [row.keepout for row in built]
+        if local:
+            boxes.append(draw.rect(centre, local.y[LOCAL], centre, local.y[supply]))
+        ring = self.cell.guard_ring(pcell, whole_tiles(pcell, draw.union(*boxes), facing))
+        outer_row = built[0] if facing == "up" else built[-1]
+        for row in built:
+            if row is outer_row or not local:
+                row.rail = ring.metal["bottom" if facing == "up" else "top"]
+                continue
+            y = local.y[supply]
+            row.rail = draw.rect(ring.metal["left"][0], y - draw.TRACK_WIDTH / 2,
+                                 ring.metal["right"][2], y + draw.TRACK_WIDTH / 2)
+            self.cell.box("Metal1", row.rail)
+        return built, local, ring
+
+    # CONNECTIONS
+    def connect(self, row, local):
+        cell = self.cell
+        runs = []
+        for unit, placed in zip(row.units, row.placed):
+            if not placed.device:
+                cell.short_dummy(placed, row.rail)
+                runs.append(None)
+                continue
+            last = runs[-1] if runs and not unit.group_start else None
+            if last and last[-1].net("g") == placed.net("g") and last[-1].gate_pads[0][1] == placed.gate_pads[0][1]:
+                last.append(placed)
+            else:
+                runs.append([placed])
+        below = row.facing == "up"
+        toward_local = None
+        if local:
+            toward_local = "up" if local.y[LOCAL] > row.active[3] else "down"
+        # Strips that reach away from the channel, or carry the gate's own net, leave room for its drop.
+        free = SUPPLIES + ((LOCAL,) if toward_local != row.facing else ())
+        for run in filter(None, runs):
+            pads = [pad for placed in run for pad in placed.gate_pads]
+            cell.box("Metal1", draw.union(*pads))
+            diodes = [placed for placed in run if placed.net("d") == placed.net("g")]
+            for placed in diodes:
+                self.tie_diode(placed)
+            net = run[0].net("g")
+            if net == self.plan.bias:
+                self.bias_bar = draw.union(*pads)
+                continue
+            anchor = diodes[len(diodes) // 2] if diodes else run[(len(run) - 1) // 2]
+            columns = [anchor.gate_point()[0]] + [draw.centre(pad)[0] for pad in pads]
+            for placed in run:
+                for terminal in "sd":
+                    if placed.net(terminal) in free + (net,):
+                        columns += [draw.centre(strip)[0] for strip in placed.strips_of(terminal)]
+            self.gates.append((net, below, draw.union(*pads), columns))
+        for placed in row.placed:
+            if not placed.device:
+                continue
+            for terminal in "sd":
+                net = placed.net(terminal)
+                if net in SUPPLIES:
+                    cell.strap(placed, terminal, row.rail)
+                elif net == LOCAL:
+                    self.strip_drops(placed, terminal, toward_local, local)
+                elif not (terminal == "d" and net == placed.net("g")):
+                    self.strip_drops(placed, terminal, row.facing)
+
+    def gate_drops(self):
+        """A gate's drop leaves its bar where it is farthest from the drops of other nets on its side, which
+        may be over a strip that does not reach toward the channel."""
+        for net, below, bar, columns in self.gates:
+            others = [drop.point[0] for drop in self.drops
+                      if not drop.channel and drop.below == below and drop.net != net]
+            # On a tie the first column, the anchor's, wins.
+            x = max(columns, key=lambda column: min([abs(column - other) for other in others] + [GATE_REACH]))
+            y = draw.centre(bar)[1]
+            self.cell.box("Metal1", draw.union(bar, draw.around(x, y, draw.GATE_PAD[0] / 2, draw.GATE_PAD[1] / 2)))
+            self.drops.append(Drop(net, (x, y), below))
+
+    def strip_drops(self, placed, terminal, direction, channel=None):
+        """Drops from the ends of a terminal's strips; a short strip gets Metal1 enough for M1.d."""
+        for strip, point in zip(placed.strips_of(terminal), placed.strip_points(terminal, direction)):
+            width = strip[2] - strip[0]
+            if width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1] < METAL1_AREA:
+                x, y = point
+                half = draw.METAL1_VIA_PAD[0] / 2
+                end = strip[3] if direction == "up" else strip[1]
+                reach = PATCH_LENGTH if direction == "down" else -PATCH_LENGTH
+                self.cell.box("Metal1", draw.rect(x - half, end, x + half, end + reach))
+            self.drops.append(Drop(placed.net(terminal), point, direction == "up", channel))
+
+    def tie_diode(self, placed):
+        """Drain strips joined on Metal1 to the gate pad beyond them."""
+        pad = placed.gate_pads[0]
+        overlap = draw.METAL1_VIA_PAD[1]
+        for strip in placed.strips_of("d"):
+            low, high = (strip[3] - overlap, pad[3]) if pad[1] > strip[3] else (pad[1], strip[1] + overlap)
+            self.cell.box("Metal1", draw.rect(min(pad[0], strip[0]), low, max(pad[2], strip[2]), high))
+
+    # CHANNELS
+    def weight(self, net):
+        return FAST_WEIGHT if net in self.plan.fast else 1
+
+    def neighbours(self):
+        """Pairs of main-channel drops of two nets from opposite sides, near enough to clash for some order
+        of the tracks. Drops from one side that come near each other get narrow pads, or stop the build."""
+        pairs = []
+        for first, second in itertools.combinations(self.drops, 2):
+            apart = abs(first.point[0] - second.point[0])
+            if apart >= PAD_PITCH - 1e-6 or first.channel is not second.channel:
+                continue
+            if first.below == second.below and first.net != second.net:
+                first.wide = second.wide = False
+            if first.below == second.below and apart < LINE_PITCH - 1e-6 and (first.net != second.net or apart):
+                raise SystemExit(f"{self.plan.name}: drops of {first.net} and {second.net} at x = {first.point[0]} "
+                                 f"and {second.point[0]} are too close")
+            if first.net != second.net and not first.channel:
+                pairs.append((first, second))
+        return pairs
+
+    def pack(self, bottom, top, left, right):
+        """Tracks from the bottom, each a tuple of nets that lie apart, with the least weighted Metal2 and
+        length of neighbouring tracks, and no two drops too near; drops from above rise or fall with the
+        channel's top. Nets share a track only where that leaves an order that works."""
+        drops = [drop for drop in self.drops if not drop.channel]
+        pairs = self.neighbours()
+        spans = {}
+        for drop in drops:
+            low, high = spans.get(drop.net, (drop.point[0], drop.point[0]))
+            spans[drop.net] = (min(low, drop.point[0]), max(high, drop.point[0]))
+        half = draw.METAL1_VIA_PAD[1] / 2
+        spans = {net: (left if net in self.plan.inputs else low - half,
+                       right if net in self.plan.outputs else high + half) for net, (low, high) in spans.items()}
+        best, seen = None, set()
+        for share, order in itertools.product((True, False), itertools.permutations(spans)):
+            if best and not share:
+                break
+            tracks = []
+            for net in order:
+                if share and tracks and all(spans[net][0] > spans[other][1] + TRACK_SPACE
+                                            or spans[net][1] < spans[other][0] - TRACK_SPACE for other in tracks[-1]):
+                    tracks[-1].append(net)
+                else:
+                    tracks.append([net])
+            packing = tuple(tuple(sorted(track)) for track in tracks)
+            if packing in seen:
+                continue
+            seen.add(packing)
+            lift = bottom + draw.TRACK_PITCH * len(packing) - top
+            y = {net: bottom + draw.TRACK_PITCH * (index + 0.5) for index, track in enumerate(packing) for net in track}
+            weight = sum(abs(drop.point[1] + (0 if drop.below else lift) - y[drop.net]) * self.weight(drop.net)
+                         for drop in drops)
+            weight += sum(max(0, min(spans[a][1], spans[b][1]) - max(spans[a][0], spans[b][0]))
+                          * max(self.weight(a), self.weight(b))
+                          for low, high in zip(packing, packing[1:]) for a in low for b in high)
+            # Rounded, so that both placements in main rank equal packings alike.
+            weight = round(weight, 6)
+            if best and weight >= best[0]:
+                continue
+            if any(too_close(box, other) for a, b in pairs
+                   for box in drop_boxes(a, y[a.net], lift) for other in drop_boxes(b, y[b.net], lift)):
+                continue
+            best = (weight, packing)
+        if not best:
+            raise SystemExit(f"{self.plan.name}: no order of the channel tracks keeps the Metal2 drops apart")
+        return list(best[1])
+
+    def drop(self, channel, drop):
+        x, y = drop.point
+        line, _ = drop_boxes(drop, channel.y[drop.net])
+        self.cell.via(x, y)
+        self.cell.box("Metal2", line)
+        channel.reach(drop.net, x)
+
+    def land(self, channel, drops):
+        """Vias onto the tracks; drops of a net nearer than a pad pitch share one via and a Metal2 bar."""
+        by_net = {}
+        for drop in sorted(drops, key=lambda drop: drop.point[0]):
+            by_net.setdefault(drop.net, []).append(drop)
+        for net, group in by_net.items():
+            track = channel.y[net]
+            clusters = []
+            for drop in group:
+                if clusters and drop.point[0] - clusters[-1][-1].point[0] < PAD_PITCH - 1e-6:
+                    clusters[-1].append(drop)
+                else:
+                    clusters.append([drop])
+            for cluster in clusters:
+                middle = cluster[len(cluster) // 2]
+                self.cell.via(middle.point[0], track, metal1="x", metal2="x" if middle.wide else "y")
+                if len(cluster) > 1:
+                    self.cell.box("Metal2", draw.union(*[drop_boxes(drop, track)[1] for drop in cluster]))
+
+    # CELL
+    def place(self, tracks=None):
+        """Rings and rows around a channel of so many tracks, or of one a net; returns the channel's packing."""
+        cell, plan = self.cell, self.plan
+        self.bottom_rows, self.bottom_local, self.ground = self.ring("ptap1", plan.bottom, "up", 0, 0)
+        centre = draw.centre(self.ground.outer)[0]
+        nets = {net for device in self.circuit.devices for net in device.terminals.values()}
+        nets -= set(SUPPLIES) | {LOCAL, plan.bias}
+        self.channel_bottom = draw.snap(self.ground.outer[3] + GAP)
+        self.channel_top = draw.snap(self.channel_bottom + draw.TRACK_PITCH * (tracks or len(nets)))
+        lowest = max(below_pads(cell.library, unit.cell_name) for row in plan.top[:1] for unit in self.units(row))
+        low = draw.snap(self.channel_top + GAP + kit.TAP_THICKNESS_NM["ntap1"] / 1000 + CHANNEL_MARGIN + lowest)
+        self.top_rows, self.top_local, self.supply = self.ring("ntap1", plan.top, "down", low, centre + plan.offset)
+        if self.supply.outer[1] < self.channel_top + GAP - 1e-6:
+            raise SystemExit(f"{plan.name}: the top ring reaches into the channel")
+        for rows, local in ((self.bottom_rows, self.bottom_local), (self.top_rows, self.top_local)):
+            for row in rows:
+                self.connect(row, local)
+        self.gate_drops()
+        self.left = min(self.ground.outer[0], self.supply.outer[0])
+        self.right = max(self.ground.outer[2], self.supply.outer[2])
+        missing = (set(plan.inputs) | set(plan.outputs)) - {drop.net for drop in self.drops}
+        if missing:
+            raise SystemExit(f"{plan.name}: ports that no device reaches: {sorted(missing)}")
+        return self.pack(self.channel_bottom, self.channel_top, self.left, self.right)
+
+    def finish(self, tracks):
+        cell, plan = self.cell, self.plan
+        channel = draw.Channel(cell, self.channel_bottom, [tuple(track) for track in tracks])
+        for drop in self.drops:
+            self.drop(drop.channel or channel, drop)
+        for target in [channel] + [local for local in (self.bottom_local, self.top_local) if local]:
+            self.land(target, [drop for drop in self.drops if (drop.channel or channel) is target])
+
+        # PORTS
+        for net in plan.inputs:
+            cell.label(net, channel.extend(net, self.left))
+        for net in plan.outputs:
+            cell.label(net, channel.extend(net, self.right))
+        channel.draw()
+        for local in filter(None, (self.bottom_local, self.top_local)):
+            local.draw()
+        if not self.bias_bar:
+            raise SystemExit(f"{plan.name}: no gate bar carries the bias {plan.bias}")
+        cell.label(plan.bias, self.bias_bar)
+        for net, bar in (("VSS", self.ground.metal["bottom"]), ("VDD", self.supply.metal["top"])):
+            cell.label(net, draw.rect(bar[0], bar[1], bar[0] + 2 * draw.TRACK_PITCH, bar[3]))
+        unlabelled = set(self.circuit.ports) - set(plan.inputs + plan.outputs + SUPPLIES + (plan.bias,))
+        if unlabelled:
+            raise SystemExit(f"{plan.name}: ports without a label: {sorted(unlabelled)}")
+        cell.thick_oxide()
+        return cell
+
+
+def main(floorplan):
+    options = draw.arguments(floorplan.name)
+    # The top ring sits on the channel, whose height comes from packing its tracks: a first placement finds
+    # the packing, and the second, on a channel of that height, finds it again.
+    tracks = Comparator(floorplan, options).place()
+    final = Comparator(floorplan, options)
+    if final.place(len(tracks)) != tracks:
+        raise SystemExit(f"{floorplan.name}: the channel's packing changed with its height")
+    cell = final.finish(tracks)
+    print(f"wrote {cell.write(options.output)}")
