@@ -2,7 +2,7 @@ comp_high bench: charge-end loop delay and supply over one ramp cycle
 .param vdd=3.3
 .param vh=1.72
 .param vl=0.57
-.param ibias=0.5u
+.param ibias=0.25u
 .param rise=1e6
 .param fall=11.5e6
 .param vtop={vh+0.02}

@@ -4,7 +4,7 @@ FLOORPLAN = comparator.Floorplan(
     name="comp_high",
     bottom=[
         [[None, "XMT1", "XMT2", "XMB0", "XMT3", "XMT4", None]],
-        [[None, "XMI1", "XMI2", None], [None, "XMN1", "XMN2", None], ["XMAN"], ["XMON"]],
+        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMN1", "XMN2", None], ["XMAN"], ["XMON"]],
     ],
     top=[
         [[None, "XMP1", "XMLN", "XMLP", "XMO1", None], ["XMAP"], ["XMOP"]],

@@ -3,11 +3,11 @@ import comparator
 FLOORPLAN = comparator.Floorplan(
     name="comp_low",
     bottom=[
-        [[None, "XMN1", "XMLN", "XMN2", "XMO1", "XMLP", "XMO2", None], ["XMAN"], ["XMON"]],
+        [[None, "XMN1", "XMN2", "XMLN", "XMN3", "XMO1", "XMLP", "XMO2", "XMO3", None], ["XMAN"], ["XMON"]],
     ],
     top=[
-        [[None, "XMI1", "XMI2", "XMI2", "XMI1", None, "XMP1", "XMP2", None], ["XMAP"], ["XMOP"]],
-        [[None, "XMT1", "XMT2", "XMT3", "XMB0", "XMT4", "XMT5", "XMT6", None]],
+        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None, "XMP1", "XMP2", None], ["XMAP"], ["XMOP"]],
+        [[None, "XMT1", "XMT2", "XMT3", "XMT4", "XMB0", "XMT5", "XMT6", "XMT7", "XMT8", None]],
     ],
     bias="IBP",
     inputs=("INP", "INN"),

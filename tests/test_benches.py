@@ -58,7 +58,7 @@ def test_comp_low_supply_counts_load_and_bias(tmp_path):
 
 def test_comp_high_supply_counts_load_and_bias(tmp_path):
     figures = run_deck(BENCHES / "comp_high.sp", [CASES / "ideal_comp_high.spice", NETLIST / "rs_latch.spice"], tmp_path)
-    assert figures["supply_ua"] == pytest.approx(5 + 0.5, abs=0.05)
+    assert figures["supply_ua"] == pytest.approx(5 + 0.25, abs=0.05)
 
 
 # INPUTS THAT MUST FAIL

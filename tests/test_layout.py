@@ -178,7 +178,7 @@ def test_comparator_missing_a_device_fails(tmp_path, device_library):
 def test_comparator_part_missing_from_library_fails(tmp_path, device_library):
     netlist = tmp_path / "comp_low.spice"
     text = (ROOT / "netlist/pwm800k/comp_low.spice").read_text()
-    netlist.write_text(text.replace("TAIL VDD sg13_hv_pmos w=4u", "TAIL VDD sg13_hv_pmos w=5u"))
+    netlist.write_text(text.replace("TAIL VDD sg13_hv_pmos w=2u", "TAIL VDD sg13_hv_pmos w=2.5u"))
     run = build_comparator("comp_low", device_library, tmp_path, netlist)
     assert run.returncode != 0
     assert "pmosHV_w2p5u_l0p5u_ng1" in run.stderr
