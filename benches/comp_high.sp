@@ -28,7 +28,10 @@ CDIS DIS 0 10f
 .tran 0.2n {ttrough+150n}
 .meas tran tvh when v(RAMP)={vh} rise=1
 .meas tran tchg when v(CHGB)={vdd/2} rise=1 from=100n
+.meas tran tvhf when v(RAMP)={vh} fall=1
+.meas tran trf when v(R)={vdd/2} fall=1 from={tpeak}
 .meas tran icomp avg i(VDDC) from=0 to={ttrough}
 .meas tran delay_ns param='(tchg-tvh)*1e9'
 .meas tran supply_ua param='-icomp*1e6'
+.meas tran release_ns param='(trf-tvhf)*1e9'
 .end

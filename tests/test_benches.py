@@ -48,6 +48,7 @@ def test_comp_high_delay_is_offset_over_slope_plus_latch(tmp_path, latch_tt):
     figures = run_deck(BENCHES / "comp_high.sp", [CASES / "ideal_comp_high.spice", NETLIST / "rs_latch.spice"], tmp_path)
     expected = 10e-3 / 1e6 * 1e9 + latch_tt["r_to_chgb_ns"]
     assert figures["delay_ns"] == pytest.approx(expected, abs=0.3)
+    assert figures["release_ns"] == pytest.approx(-10e-3 / 11.5e6 * 1e9, abs=0.1)
 
 
 # SUPPLY INCLUDES THE BIAS INPUT

@@ -21,7 +21,7 @@ XMN2 O2 MN VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMO1 O2 DP VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 * OUTPUT BUFFER
 XMAN NB O2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMAP NB O2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMAP NB DN VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 XMON OUT NB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOP OUT NB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 .ends
