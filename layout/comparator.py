@@ -20,7 +20,6 @@ TRACK_SPACE = 0.25
 TRACK_CLEAR = 0.24
 PAD_REACH = draw.METAL1_SPACE + draw.GATE_PAD[1]
 METAL2_SPACE = 0.21
-METAL1_AREA = 0.09
 LINE_PITCH = draw.METAL2_WIDTH + METAL2_SPACE
 PAD_PITCH = draw.METAL2_VIA_PAD[1] + METAL2_SPACE
 # 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
@@ -36,7 +35,10 @@ class Floorplan:
 
     A row is a list of groups, a group a list of device names with None for a dummy. A name that repeats
     is one device drawn in as many parts. A ring of two rows holds the TAIL track and a rail between them.
-    offset moves the top ring along x against the bottom one."""
+    offset moves the top ring along x against the bottom one. flipped devices are drawn mirrored left to right.
+    A tie is a pair of neighbours in a row whose first device's drain runs on Metal1 along the gate pads into
+    the gate of the second, in place of a drop. A jumper joins such a pair on Metal2 that loops away from the
+    channel, which keeps the net off the first device's own gate pad."""
 
     name: str
     bottom: list
@@ -46,6 +48,9 @@ class Floorplan:
     outputs: tuple
     fast: tuple = ()
     offset: float = 0
+    flipped: tuple = ()
+    ties: tuple = ()
+    jumpers: tuple = ()
 
 
 @dataclass
@@ -168,6 +173,9 @@ class Comparator:
         self.cells = part_cells(self.circuit, floorplan, self.cell.library)
         self.drops = []
         self.gates = []
+        self.jumps = []
+        self.paired = set()
+        self.gate_points = {}
         self.bias_bar = None
 
     def units(self, row):
@@ -198,7 +206,11 @@ class Comparator:
                 origin, mirror = (x, low + height - size), False
             else:
                 origin, mirror = (x, low + PAD_REACH + size), True
-            row.placed.append(self.cell.place(unit.cell_name, origin, mirror=mirror, device=unit.device))
+            rotation = 0
+            if unit.device and unit.device.name in self.plan.flipped:
+                # Half a turn with the other mirroring flips the cell left to right in place.
+                origin, rotation, mirror = (x + width, origin[1]), 180, not mirror
+            row.placed.append(self.cell.place(unit.cell_name, origin, rotation, mirror, device=unit.device))
             x = draw.snap(x + width + UNIT_GAP)
         for placed in row.placed:
             if placed.device:
@@ -252,6 +264,18 @@ class Comparator:
             toward_local = "up" if local.y[LOCAL] > row.active[3] else "down"
         # Strips that reach away from the channel, or carry the gate's own net, leave room for its drop.
         free = SUPPLIES + ((LOCAL,) if toward_local != row.facing else ())
+        drivers = {}
+        for first, second in zip(row.placed, row.placed[1:]):
+            if not (first.device and second.device):
+                continue
+            pair = (first.device.name, second.device.name)
+            if pair in self.plan.ties:
+                self.tie(first, second)
+                drivers[second.device.name] = first
+            elif pair in self.plan.jumpers:
+                self.check_pair(first, second)
+                self.jumps.append((first, second, row.facing))
+            self.paired.add(pair)
         for run in filter(None, runs):
             pads = [pad for placed in run for pad in placed.gate_pads]
             cell.box("Metal1", draw.union(*pads))
@@ -264,11 +288,14 @@ class Comparator:
                 continue
             anchor = diodes[len(diodes) // 2] if diodes else run[(len(run) - 1) // 2]
             columns = [anchor.gate_point()[0]] + [draw.centre(pad)[0] for pad in pads]
-            for placed in run:
-                for terminal in "sd":
-                    if placed.net(terminal) in free + (net,):
-                        columns += [draw.centre(strip)[0] for strip in placed.strips_of(terminal)]
-            self.gates.append((net, below, draw.union(*pads), columns))
+            # A tied gate drops from its pads, so that no Metal1 of its net grows toward the ring.
+            if not any(placed.device.name in drivers for placed in run):
+                for placed in run:
+                    for terminal in "sd":
+                        if placed.net(terminal) in free + (net,):
+                            columns += [draw.centre(strip)[0] for strip in placed.strips_of(terminal)]
+            self.gates.append((net, below, draw.union(*pads), columns, [placed.device.name for placed in run]))
+        tied = {driver.device.name for driver in drivers.values()} | {jump[0].device.name for jump in self.jumps}
         for placed in row.placed:
             if not placed.device:
                 continue
@@ -278,13 +305,15 @@ class Comparator:
                     cell.strap(placed, terminal, row.rail)
                 elif net == LOCAL:
                     self.strip_drops(placed, terminal, toward_local, local)
-                elif not (terminal == "d" and net == placed.net("g")):
+                elif terminal == "d" and (net == placed.net("g") or placed.device.name in tied):
+                    continue
+                else:
                     self.strip_drops(placed, terminal, row.facing)
 
     def gate_drops(self):
         """A gate's drop leaves its bar where it is farthest from the drops of other nets on its side, which
         may be over a strip that does not reach toward the channel."""
-        for net, below, bar, columns in self.gates:
+        for net, below, bar, columns, names in self.gates:
             others = [drop.point[0] for drop in self.drops
                       if not drop.channel and drop.below == below and drop.net != net]
             # On a tie the first column, the anchor's, wins.
@@ -292,18 +321,81 @@ class Comparator:
             y = draw.centre(bar)[1]
             self.cell.box("Metal1", draw.union(bar, draw.around(x, y, draw.GATE_PAD[0] / 2, draw.GATE_PAD[1] / 2)))
             self.drops.append(Drop(net, (x, y), below))
+            self.gate_points.update((name, (x, y)) for name in names)
+
+    def jump(self):
+        """Each jumper leaves its drain by a via, runs away from the channel until it clears the via pads at
+        the ends of strips, across, and back to the receiver's gate drop."""
+        half = draw.METAL2_WIDTH / 2
+        drawn = []
+        for driver, receiver, facing in self.jumps:
+            strip, = driver.strips_of("d")
+            (x, y), = driver.strip_points("d", facing)
+            self.patch(strip, (x, y), facing)
+            end_x, end_y = self.gate_points[receiver.device.name]
+            away = -1 if facing == "up" else 1
+            level = draw.snap(y + away * (draw.METAL2_VIA_PAD[1] / 2 + METAL2_SPACE + half))
+            boxes = [draw.rect(x - half, y, x + half, level),
+                     draw.rect(min(x, end_x) - half, level - half, max(x, end_x) + half, level + half),
+                     draw.rect(end_x - half, level, end_x + half, end_y)]
+            others = drawn + [draw.rect(drop.point[0] - half, drop.point[1] - draw.METAL2_VIA_PAD[1] / 2,
+                                        drop.point[0] + half, self.line_end(drop))
+                              for drop in self.drops if drop.net != driver.net("d")]
+            if any(too_close(box, other) for box in boxes for other in others):
+                raise SystemExit(f"{self.plan.name}: the jumper from {driver.device.name} to {receiver.device.name} "
+                                 f"comes too near other Metal2")
+            self.cell.via(x, y)
+            for box in boxes:
+                self.cell.box("Metal2", box)
+            drawn += boxes
+
+    def line_end(self, drop):
+        """How far the Metal2 of a drop reaches at least: the main channel's near edge, or the local track."""
+        if drop.channel:
+            return drop.channel.y[LOCAL]
+        return self.channel_bottom if drop.below else self.channel_top
 
     def strip_drops(self, placed, terminal, direction, channel=None):
-        """Drops from the ends of a terminal's strips; a short strip gets Metal1 enough for M1.d."""
+        """Drops from the ends of a terminal's strips."""
         for strip, point in zip(placed.strips_of(terminal), placed.strip_points(terminal, direction)):
-            width = strip[2] - strip[0]
-            if width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1] < METAL1_AREA:
-                x, y = point
-                half = draw.METAL1_VIA_PAD[0] / 2
-                end = strip[3] if direction == "up" else strip[1]
-                reach = PATCH_LENGTH if direction == "down" else -PATCH_LENGTH
-                self.cell.box("Metal1", draw.rect(x - half, end, x + half, end + reach))
+            self.patch(strip, point, direction)
             self.drops.append(Drop(placed.net(terminal), point, direction == "up", channel))
+
+    def patch(self, strip, point, direction):
+        """Metal1 enough for M1.d where a via lands on a short strip."""
+        width = strip[2] - strip[0]
+        if width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1] < draw.METAL1_AREA:
+            x, y = point
+            half = draw.METAL1_VIA_PAD[0] / 2
+            end = strip[3] if direction == "up" else strip[1]
+            reach = PATCH_LENGTH if direction == "down" else -PATCH_LENGTH
+            self.cell.box("Metal1", draw.rect(x - half, end, x + half, end + reach))
+
+    def check_pair(self, driver, receiver):
+        if driver.net("d") != receiver.net("g") or len(driver.strips_of("d")) != 1:
+            raise SystemExit(f"{self.plan.name}: {driver.device.name} reaches {receiver.device.name} only with "
+                             f"one drain strip on the gate's net")
+
+    def tie(self, driver, receiver):
+        """The driver's drain strip rises to the gate pads and runs along their edge away from the ring into
+        the receiver's nearest pad, over the receiver's nearer strip, which stops short of the pads."""
+        self.check_pair(driver, receiver)
+        strip, = driver.strips_of("d")
+        pad = min(receiver.gate_pads, key=lambda pad: abs(draw.centre(pad)[0] - draw.centre(strip)[0]))
+        left, right = min(strip[0], pad[0]), max(strip[2], pad[2])
+        own = [other for other in driver.gate_pads if max(other[0] - right, left - other[2]) < draw.METAL1_SPACE - 1e-6]
+        if own or pad[1] != driver.gate_pads[0][1]:
+            raise SystemExit(f"{self.plan.name}: the drain of {driver.device.name} cannot reach "
+                             f"{receiver.device.name} along the gate pads")
+        overlap = draw.METAL1_VIA_PAD[1]
+        if pad[1] > strip[3]:
+            low, high = strip[3] - overlap, pad[1] + draw.METAL1_WIDTH
+            band = pad[1], high
+        else:
+            low, high = pad[3] - draw.METAL1_WIDTH, strip[1] + overlap
+            band = low, pad[3]
+        self.cell.box("Metal1", draw.rect(strip[0], low, strip[2], high))
+        self.cell.box("Metal1", draw.rect(left, band[0], right, band[1]))
 
     def tie_diode(self, placed):
         """Drain strips joined on Metal1 to the gate pad beyond them."""
@@ -344,9 +436,9 @@ class Comparator:
         for drop in drops:
             low, high = spans.get(drop.net, (drop.point[0], drop.point[0]))
             spans[drop.net] = (min(low, drop.point[0]), max(high, drop.point[0]))
-        half = draw.METAL1_VIA_PAD[1] / 2
-        spans = {net: (left if net in self.plan.inputs else low - half,
-                       right if net in self.plan.outputs else high + half) for net, (low, high) in spans.items()}
+        spans = {net: (left if net in self.plan.inputs else draw.track_ends(low, high)[0],
+                       right if net in self.plan.outputs else draw.track_ends(low, high)[1])
+                 for net, (low, high) in spans.items()}
         best, seen = None, set()
         for share, order in itertools.product((True, False), itertools.permutations(spans)):
             if best and not share:
@@ -381,12 +473,13 @@ class Comparator:
             raise SystemExit(f"{self.plan.name}: no order of the channel tracks keeps the Metal2 drops apart")
         return list(best[1])
 
-    def drop(self, channel, drop):
+    def drop(self, channel, drop, through=()):
         x, y = drop.point
         line, _ = drop_boxes(drop, channel.y[drop.net])
         self.cell.via(x, y)
         self.cell.box("Metal2", line)
-        channel.reach(drop.net, x)
+        if drop.net not in through:
+            channel.reach(drop.net, x)
 
     def land(self, channel, drops):
         """Vias onto the tracks; drops of a net nearer than a pad pitch share one via and a Metal2 bar."""
@@ -425,7 +518,11 @@ class Comparator:
         for rows, local in ((self.bottom_rows, self.bottom_local), (self.top_rows, self.top_local)):
             for row in rows:
                 self.connect(row, local)
+        unpaired = set(plan.ties + plan.jumpers) - self.paired
+        if unpaired:
+            raise SystemExit(f"{plan.name}: ties and jumpers join neighbours in a row, not {sorted(unpaired)}")
         self.gate_drops()
+        self.jump()
         self.left = min(self.ground.outer[0], self.supply.outer[0])
         self.right = max(self.ground.outer[2], self.supply.outer[2])
         missing = (set(plan.inputs) | set(plan.outputs)) - {drop.net for drop in self.drops}
@@ -436,10 +533,19 @@ class Comparator:
     def finish(self, tracks):
         cell, plan = self.cell, self.plan
         channel = draw.Channel(cell, self.channel_bottom, [tuple(track) for track in tracks])
+        # A net whose drops from both sides meet in one column runs straight across, with no track.
+        columns, sides = {}, {}
         for drop in self.drops:
-            self.drop(drop.channel or channel, drop)
+            if not drop.channel:
+                columns.setdefault(drop.net, set()).add(drop.point[0])
+                sides.setdefault(drop.net, set()).add(drop.below)
+        through = {net for net in columns if len(columns[net]) == 1 and len(sides[net]) == 2
+                   and net not in plan.inputs + plan.outputs}
+        for drop in self.drops:
+            self.drop(drop.channel or channel, drop, through)
         for target in [channel] + [local for local in (self.bottom_local, self.top_local) if local]:
-            self.land(target, [drop for drop in self.drops if (drop.channel or channel) is target])
+            self.land(target, [drop for drop in self.drops if (drop.channel or channel) is target
+                               and drop.net not in through])
 
         # PORTS
         for net in plan.inputs:

@@ -15,7 +15,9 @@ GRID = kit.GRID_NM / 1000
 CONT = 0.16
 CONT_TO_ACTIV = 0.14
 POLY_OVER_CONT = 0.07
+METAL1_WIDTH = 0.16
 METAL1_SPACE = 0.18
+METAL1_AREA = 0.09
 VIA = 0.19
 METAL2_WIDTH = 0.20
 METAL2_AREA = 0.144
@@ -354,9 +356,15 @@ class Channel:
         return rect(edge - TRACK_PITCH, y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2)
 
     def track(self, net):
-        low, high = self.span[net]
-        half = METAL1_VIA_PAD[1] / 2
-        return rect(low - half, self.y[net] - TRACK_WIDTH / 2, high + half, self.y[net] + TRACK_WIDTH / 2)
+        low, high = track_ends(*self.span[net])
+        return rect(low, self.y[net] - TRACK_WIDTH / 2, high, self.y[net] + TRACK_WIDTH / 2)
+
+
+def track_ends(low, high):
+    """The ends of a track between vias at x = low and x = high, long enough for M1.d."""
+    half = max(METAL1_VIA_PAD[1], METAL1_AREA / TRACK_WIDTH - (high - low)) / 2
+    half = math.ceil(half / GRID - 1e-9) * GRID
+    return snap(low - half), snap(high + half)
 
 
 def arguments(cell):

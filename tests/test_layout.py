@@ -1,14 +1,18 @@
+import dataclasses
 import os
 import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import comp_high  # noqa: E402
+import comparator  # noqa: E402
 import draw  # noqa: E402
 import layers  # noqa: E402
 from netlist import NetlistError, parse_device, read_subcircuit  # noqa: E402
@@ -183,3 +187,37 @@ def test_comparator_part_missing_from_library_fails(tmp_path, device_library):
     assert run.returncode != 0
     assert "pmosHV_w2p5u_l0p5u_ng1" in run.stderr
     assert not (tmp_path / "comp_low.gds").exists()
+
+
+# COMPARATOR FLOORPLANS
+def comp_high_with(device_library, **changes):
+    options = SimpleNamespace(netlist=ROOT / "netlist/pwm800k/comp_high.spice", library=device_library)
+    return comparator.Comparator(dataclasses.replace(comp_high.FLOORPLAN, **changes), options)
+
+
+def test_tie_between_devices_that_are_not_neighbours_fails(device_library):
+    with pytest.raises(SystemExit, match="XMN1"):
+        comp_high_with(device_library, ties=(("XMN1", "XMAN"),)).place()
+
+
+def test_jumper_from_a_drain_off_the_gate_net_fails(device_library):
+    with pytest.raises(SystemExit, match="XMI2A reaches XMI2B"):
+        comp_high_with(device_library, jumpers=(("XMI2A", "XMI2B"),)).place()
+
+
+def placed_bottom_devices(built):
+    built.place()
+    return {placed.device.name: placed for row in built.bottom_rows for placed in row.placed if placed.device}
+
+
+def test_flipped_device_keeps_its_place_in_the_row(device_library):
+    plain = placed_bottom_devices(comp_high_with(device_library, flipped=(), jumpers=()))
+    flipped = placed_bottom_devices(comp_high_with(device_library, jumpers=()))
+    assert plain["XMON"].activ == flipped["XMON"].activ
+    assert plain["XMON"].strips_of("d") == flipped["XMON"].strips_of("s")
+
+
+def test_short_track_meets_metal1_area():
+    low, high = draw.track_ends(1.0, 1.0)
+    assert (high - low) * draw.TRACK_WIDTH >= draw.METAL1_AREA
+    assert draw.track_ends(0, 2) == (-0.145, 2.145)

@@ -35,19 +35,24 @@ The first sizes come from the square law, I = (K'/2)(W/L)(Vgs - Vth)^2, with K' 
 | sg13_hv_nmos | 108 | 0.60 |
 | sg13_hv_pmos | 34 | 0.67 |
 
-The comparators are symmetrical OTAs. The input pair works into two diode loads, and the diode currents are mirrored to a high-impedance output node that swings rail to rail, followed by two inverters. A first version of comp_high with a mirror load and a second common-source stage gave a charge-end delay of about 98 ns, because its first-stage output saturated near a rail and had to slew back at a few uA. The diode loads keep the inner nodes within a few hundred mV, and only the output node travels far.
+The comparators are symmetrical OTAs. The input pair works into two diode loads, and the diode currents are mirrored with a ratio B to a high-impedance output node, followed by an output stage and an inverter. A first version of comp_high with a mirror load and a second common-source stage gave a charge-end delay of about 98 ns, because its first-stage output saturated near a rail and had to slew back at a few uA. The diode loads keep the inner nodes within a few hundred mV, and only the output node O2 travels far.
 
-For a ramp of slope s at the input, the output current grows as B gm s t, where B is the output mirror ratio, so the output node of capacitance C reaches the inverter threshold ΔV after t = sqrt(2 C ΔV / (B gm s)).
+For a ramp of slope s at the input, the output current grows as B gm s t, so O2, with capacitance C, reaches the trip point ΔV of the output stage after t = sqrt(2 C ΔV / (B gm s)). Speed therefore costs output branch current (B times the tail), and for a given current it comes from a small C and a low trip point.
 
 | quantity | comp_high | comp_low |
 |---|---|---|
-| bias in, tail | 0.5 uA, 2 uA | 1 uA, 6 uA |
-| input pair W/L (um) | 4/0.5 | 4/0.5 |
-| overdrive at half the tail (square law) | 48 mV | 149 mV |
-| gm at balance, square law and weak-inversion bound | 42 uS, 30 uS | 40 uS, 89 uS |
-| diode load W/L (um), overdrive | 0.5/1 PMOS, 343 mV | 0.5/0.5 NMOS, 236 mV |
-| output mirror ratio B | 1.3 | 2 |
-| output node C, threshold | 4 fF, 1.0 V | 8 fF, 1.65 V |
-| estimated output delay | 14 ns | 3.6 to 5.4 ns |
+| bias in, bias diode W/L (um) | 0.25 uA, 1/4 | 1 uA, 2/1 |
+| tail | 4 units of 1.5/4, 1.5 uA | 8 units of 2/1, 8 uA |
+| input pair W/L for each side (um) | 2 x 2/0.5 | 2 x 2/0.5 |
+| input overdrive at balance (square law) | 42 mV | 171 mV |
+| gm at balance, square law and weak-inversion bound | 36 uS, 22 uS | 47 uS, 119 uS |
+| diode load W/L (um), overdrive | 0.5/1 PMOS, 297 mV | 0.5/0.5 NMOS, 272 mV |
+| output mirror ratio B, branch current at balance | 2, 1.5 uA | 3, 12 uA |
+| O2 capacitance (devices), trip point | 4 fF, 0.65 V | 6 fF, 1.0 V |
+| estimated delay of the comparator | 11 ns | 1.7 to 2.7 ns |
 
-The comp_high input pair sits at the edge of weak inversion, so its gm is the weak-inversion value (1 uA / (n UT) with n = 1.3). The comp_high output inverter is skewed (0.6 um NMOS, 0.3 um PMOS) so that it trips near 1 V, which the output node reaches sooner from its low rest. comp_low needed short mirrors (L = 0.5 um): with 1 um mirrors the delay was 5.9 ns at tt, and 0.5 um brought it to 2.5 ns. Its tail was then raised from 5 to 6 units for margin at 125 C, which the average supply allows, because the output branch only carries current while RAMP is below VL.
+The comp_high input pair sits in weak inversion, so its gm is the weak-inversion value (I / (n UT) with n = 1.3). Its output stage is an NMOS (1/0.45 um) driven by O2 and loaded by a PMOS (0.5/1 um) that copies the DN diode current. While RAMP is below VH that PMOS holds NB high and the NMOS is off. As RAMP rises through VH the PMOS current falls to half the tail and the NMOS takes over near its threshold, so the stage trips at about 0.65 V, draws no static current in either state, and adds no PMOS gate to O2. A plain inverter there tripped near 1 V, and on the extracted netlist of the first layout it was 4.5 ns slower at tt (20.0 against 15.5 ns). On the way back, when RAMP falls through VH during the discharge, R falls about 15 ns later on the schematic at tt, which the comp_high_release row bounds to 50 ns.
+
+comp_low needed short mirrors (L = 0.5 um). With 1 um mirrors the delay was 5.9 ns at tt, and 0.5 um brought it to 2.5 ns on the schematic. Its first inverter is skewed (1 um NMOS, 0.5 um PMOS) to trip near 1 V. The output branch only carries current while RAMP is below VL, which is a few percent of the cycle, so the mirror ratio of 3 costs little of the average supply.
+
+The input pairs are drawn as two devices a side, so that the layout can interleave them (ABBA) from the same device cells.
