@@ -6,6 +6,7 @@ from collections import Counter
 from pathlib import Path
 from types import SimpleNamespace
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,6 +106,33 @@ def device_library(tmp_path_factory):
     subprocess.run(["klayout", "-zz", "-rd", f"output={library}", "-r", str(ROOT / "layout/devices.py")],
                    check=True, env=kit_environment(), cwd=ROOT)
     return library
+
+
+def run_device_script(netlists, output):
+    return subprocess.run(["klayout", "-zz", "-rd", f"netlists={netlists}", "-rd", f"output={output}",
+                           "-r", str(ROOT / "layout/devices.py")], capture_output=True, text=True,
+                          env=kit_environment(), cwd=ROOT)
+
+
+def test_device_library_holds_every_netlist_size(device_library):
+    names = {cell.name for cell in gdstk.read_gds(str(device_library)).cells}
+    for path in sorted((ROOT / "netlist/pwm800k").glob("*.spice")):
+        for device in read_subcircuit(path).devices:
+            assert device.cell_name in names
+
+
+def test_device_script_fails_on_a_garbled_netlist(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell A VSS\nXM1 A A VSS sg13_hv_nmos w=1u\n.ends\n")
+    run = run_device_script(tmp_path, tmp_path / "devices.gds")
+    assert run.returncode != 0
+    assert "cell.spice:2" in run.stderr
+    assert not (tmp_path / "devices.gds").exists()
+
+
+def test_device_script_fails_without_netlists(tmp_path):
+    run = run_device_script(tmp_path, tmp_path / "devices.gds")
+    assert run.returncode != 0
+    assert "no netlists" in run.stderr
 
 
 @pytest.fixture(scope="module")

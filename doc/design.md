@@ -10,7 +10,7 @@ The loop of the oscillator is closed by two comparators and a NOR latch. comp_hi
 | comp_low | INP INN IBP OUT VDD VSS | PMOS input, OUT high while INP (VL) is above INN (RAMP) |
 | rs_latch | S R RST CLK CHGB DIS VDD VSS | Q = NOR(R, RST, QB), QB = NOR(S, Q); CHGB is the I1 switch gate (low while charging), DIS the I2 switch gate (high while discharging), CLK is Q buffered for 100 fF |
 
-Both comparators take their tail current from a bias input. comp_high sinks a current into IBN through an NMOS diode, and comp_low draws a current out of IBP through a PMOS diode, because the top cell will feed one from a PMOS and the other from an NMOS copy of the trimmed master current. The benches use 0.5 uA into IBN and 1 uA out of IBP.
+Both comparators take their tail current from a bias input. comp_high sinks a current into IBN through an NMOS diode, and comp_low draws a current out of IBP through a PMOS diode, because the top cell will feed one from a PMOS and the other from an NMOS copy of the trimmed master current. The benches use 0.25 uA into IBN and 1 uA out of IBP.
 
 ### Budgets
 
@@ -56,3 +56,50 @@ The comp_high input pair sits in weak inversion, so its gm is the weak-inversion
 comp_low needed short mirrors (L = 0.5 um). With 1 um mirrors the delay was 5.9 ns at tt, and 0.5 um brought it to 2.5 ns on the schematic. Its first inverter is skewed (1 um NMOS, 0.5 um PMOS) to trip near 1 V. The output branch only carries current while RAMP is below VL, which is a few percent of the cycle, so the mirror ratio of 3 costs little of the average supply.
 
 The input pairs are drawn as two devices a side, so that the layout can interleave them (ABBA) from the same device cells.
+
+## Layout
+
+`klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV and pmosHV PCells for every size in the netlists, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices in rows and writes build/gds/CELL.gds. rs_latch is drawn by layout/rs_latch.py and both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py. Sizes are read from the netlists, so a size change needs no edit of the scripts. `make pwm800k` runs all of them.
+
+- NMOS rows sit in ptap rings and PMOS rows in ntap rings, with the NWell tied to VDD. Signals run on Metal1 tracks in a channel between the rings and reach the devices on Metal2.
+- The input pairs are interleaved as ABBA, the tail units are placed on both sides of the bias diode, and the mirrors share one orientation, with a shorted dummy at each end of a row. In comp_high the right dummy of the XMN1/XMN2 pair was removed so that XMN2 can sit beside XMAN. That pair ends on XMAN on that side.
+- Every port is labelled on metal in the top cell.
+- The extracted capacitance of O2 in comp_high decides its delay. On the extracted netlist of the first layout at tt, removing the capacitors on O2 alone took the delay from 20.0 to 13.4 ns. The final floorplan places the XMO1 drain above the XMAN gate, so that O2 crosses the channel as one straight Metal2 line, and keeps the NB wire off O2. This brought O2 from 2.99 to 1.30 fF.
+
+| cell | area (um^2) | wiring (fF) | devices |
+|---|---|---|---|
+| comp_high | 747 | 37.1 | 19 and dummies |
+| comp_low | 524 | 37.6 | 27 and dummies |
+| rs_latch | 660 | 63.4 | 20 |
+
+## Results
+
+Extracted netlists at the seven corners of the specification (3.3 V, 27 C), from `make check` (the sign-off run, spec/values.csv).
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | budget |
+|---|---|---|---|---|---|---|---|---|
+| comp_high delay (ns) | 11.17 | 11.93 | 10.40 | 11.93 | 10.40 | 11.49 | 10.83 | 20 |
+| comp_high supply (uA) | 5.34 | 5.20 | 5.52 | 5.20 | 5.52 | 5.32 | 5.37 | 6 |
+| comp_high release (ns) | 19.24 | 19.24 | 19.26 | 19.24 | 19.26 | 19.65 | 18.84 | 50 |
+| comp_low delay (ns) | 1.98 | 2.31 | 1.63 | 2.31 | 1.63 | 2.06 | 1.86 | 4 |
+| comp_low supply (uA) | 14.93 | 14.58 | 15.35 | 14.58 | 15.35 | 14.89 | 14.98 | 20 |
+| rs_latch S to DIS (ns) | 0.38 | 0.43 | 0.34 | 0.43 | 0.34 | 0.39 | 0.38 | 1 |
+
+The comp_low delay spreads by 0.68 ns over all corners and by 0.32 ns from tt to ss_wcs (limit 1.5 ns). Every rs_latch function row holds at every corner. The designed input offset of the plan was not needed, because comp_low meets 4 ns without it.
+
+## Crossings
+
+The three cell benches were run once on the extracted netlists at ss_wcs, at -40 C and 125 C, with VDD at 3.0 V:
+
+    signoff sim signoff/pwm800k.toml comp_high comp_low rs_latch --corner ss_wcs --at temp=-40,125 --at vdd=3.0
+
+| figure | -40 C, 3.0 V | 125 C, 3.0 V | budget |
+|---|---|---|---|
+| comp_high delay (ns) | 10.65 | 13.41 | 20 |
+| comp_high supply (uA) | 4.94 | 5.09 | 6 |
+| comp_high release (ns) | 17.38 | 19.68 | 50 |
+| comp_low delay (ns) | 2.26 | 3.29 | 4 |
+| comp_low supply (uA) | 13.87 | 14.41 | 20 |
+| rs_latch S to DIS (ns) | 0.41 | 0.55 | 1 |
+
+Every row of the three benches was met at both points, including all rs_latch function rows. comp_low is slowest when hot, where its weak-inversion gm falls. The other crossings of the plan (ss_wcs at 125 C and 3.3 V, ff_bcs at 125 C and 3.0 V, and the slow power-up) belong to the oscillator and were not run on these cells.
