@@ -10,7 +10,7 @@ The loop of the oscillator is closed by two comparators and a NOR latch. comp_hi
 | comp_low | INP INN IBP OUT VDD VSS | PMOS input, OUT high while INP (VL) is above INN (RAMP) |
 | rs_latch | S R RST CLK CHGB DIS VDD VSS | Q = NOR(R, RST, QB), QB = NOR(S, Q); CHGB is the I1 switch gate (low while charging), DIS the I2 switch gate (high while discharging), CLK is Q buffered for 100 fF |
 
-Both comparators take their tail current from a bias input. comp_high sinks a current into IBN through an NMOS diode, and comp_low draws a current out of IBP through a PMOS diode, because the top cell will feed one from a PMOS and the other from an NMOS copy of the trimmed master current. The benches use 0.25 uA into IBN and 1 uA out of IBP.
+Both comparators take their tail current from a bias input. comp_high sinks a current into IBN through an NMOS diode, and comp_low draws a current out of IBP through a PMOS diode, because the top cell will feed one from a PMOS and the other from an NMOS copy of the trimmed master current. The benches use 0.25 uA into IBN and 1 uA out of IBP at every corner. In the oscillator these currents will follow the trimmed master current, which is about 10% lower at the cap_bcs corners and 10% higher at cap_wcs.
 
 ### Budgets
 
