@@ -89,3 +89,27 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="ngspice"):
         run_deck(BENCHES / "rs_latch.sp", [NETLIST / "rs_latch.spice"], tmp_path / "run")
+
+
+# LATCH LEVEL LIMITS
+SHIFTED_LATCH = """
+.subckt rs_latch S R RST CLK CHGB DIS VDD VSS
+XCORE S R RST CLKI CHGBI DIS VDD VSS rs_latch_core
+BCLK CLK VSS V={{V(CLKI)*(1-{clk_drop})}}
+BCHGB CHGB VSS V={{V(CHGBI)*(1-{chgb_lift})+{chgb_lift}*V(VDD)}}
+.ends
+"""
+
+
+@pytest.mark.parametrize("clk_drop, chgb_lift, expected", [
+    (0.0, 0.09, 1.0),
+    (0.0, 0.11, 0.0),
+    (0.09, 0.0, 1.0),
+    (0.11, 0.0, 0.0),
+])
+def test_set_level_limits(tmp_path, clk_drop, chgb_lift, expected):
+    core = (NETLIST / "rs_latch.spice").read_text().replace(".subckt rs_latch ", ".subckt rs_latch_core ")
+    cell = tmp_path / "shifted.spice"
+    cell.write_text(core + SHIFTED_LATCH.format(clk_drop=clk_drop, chgb_lift=chgb_lift))
+    figures = run_deck(BENCHES / "rs_latch.sp", [cell], tmp_path / "run")
+    assert figures["set_ok"] == expected
