@@ -52,3 +52,25 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - moderate
      - Both tables were corrected in the plan, and the margins still hold.
      - The comparator supply rows now (each averaged over one ramp cycle). The supply and drift figures of the osc bench at every corner come with stage 5.
+
+Second review
+-------------
+
+Two cases found later by reading the plan and the specification. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule taken
+     - Status
+   * - C1
+     - The line shift row has only a maximum, so a signed difference T(3.6 V) - T(3.0 V) passes a period that falls 3% at one end and rises 3% at the other (the difference is -6%), and also one that shifts +3% at both ends (the difference is 0).
+     - The osc bench prints line_shift_pct as the larger of abs(T(3.0 V) - T(3.3 V)) and abs(T(3.6 V) - T(3.3 V)) over T(3.3 V), in percent, at the code trimmed at 3.3 V, as the locked row describes. Its tests take both signs and both ends shifted the same way.
+     - Not built yet. The osc bench comes with stage 5 and the row stays in ``signoff/pending`` as ``pwm800k:spec:line_shift*``.
+   * - C2
+     - The trim range keeps 2% beyond the worst corner for all mismatch outside the DAC (reference amplifier offset, mirrors, comparators), and no bench trims a mismatch sample of the whole oscillator at the slow end.
+     - The 3 sigma untrimmed period spread of vi_ref, the mirrors and the comparators is added to both ends of the trim range, and whole-oscillator mismatch trims run at ss_wcs and ff_bcs.
+     - Still open. The comparator part is measured now: 40 mismatch samples of the extracted comparators at tt give 3 sigma offsets of 26 mV (comp_high) and 73 mV (comp_low), about 6.4% of the period together, which alone exceeds the 2% margin (doc/design.md, Offset). The stretch rows ``comp_high_offset`` and ``comp_low_offset`` print it. vi_ref, the mirrors and the DAC are not built yet, and the trim range is settled with the DAC (``open:study:trim_residual``, ``pwm800k:spec:period_error*``).

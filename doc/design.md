@@ -57,6 +57,21 @@ comp_low needed short mirrors (L = 0.5 um). With 1 um mirrors the delay was 5.9 
 
 The input pairs are drawn as two devices a side, so that the layout can interleave them (ABBA) from the same device cells.
 
+## Offset
+
+Both comparators have a systematic input offset, and comp_low's is large. On the schematic at tt, comp_high trips 2 mV below VH and comp_low trips 25 mV above VL, so comp_low fires about 2.2 ns before RAMP reaches VL. It comes from the output mirror ratio of 3 and the low trip point of the first inverter, and it acts as the designed offset of the plan (Ramp amplitude): the comp_low delay rows include it, and its spread over the corners is inside the 1.5 ns limit. Without it the comp_low loop delay would be about 4.2 ns at tt. The undershoot it leaves is the loop delay times 11.5 mV/ns, at most 27 mV at ss_wcs, against 46 mV in the plan.
+
+Mismatch adds a random offset that the trim must absorb, because a comparator offset moves the ramp end that it sets, and the period scales with the ramp amplitude (about 1.2 V). The offset bench (benches/comp_offset.sp) finds both trip points from a DC sweep of RAMP, and two stretch rows hold 40 mismatch samples at tt on the extracted netlists against an own target of 12 mV at 3 sigma:
+
+    signoff sim signoff/pwm800k.toml comp_offset --samples 40
+
+| comparator | mean (mV) | sigma (mV) | 3 sigma period shift |
+|---|---|---|---|
+| comp_high | 1.4 | 8.8 | 2.2% |
+| comp_low | -26.0 | 24.4 | 6.0% |
+
+The comp_low sigma comes mostly from its diode loads (0.5/0.5 um): with mismatch on one group at a time on the schematic, the loads gave 15.1 mV, the NMOS mirrors 7.3 mV, the input pair 5.0 mV and the PMOS mirror 3.3 mV. Loads and mirrors of 0.5/1 um halved the sigma but took the comp_low delay to 4.31 ns at ss_wcs, past its 4 ns budget, so the sizes were kept. Both comparators together would take about 6.4% of the period at 3 sigma, which is more than the 2% of trim range that the plan keeps beyond the worst corner. The trim range and the comparator sizes are therefore to be settled together with the trim DAC. The two offset rows stay printed as unmet until then.
+
 ## Layout
 
 `klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV and pmosHV PCells for every size in the netlists, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices in rows and writes build/gds/CELL.gds. rs_latch is drawn by layout/rs_latch.py and both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py. Sizes are read from the netlists, so a size change needs no edit of the scripts. `make pwm800k` runs all of them.
