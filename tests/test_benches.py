@@ -113,3 +113,15 @@ def test_set_level_limits(tmp_path, clk_drop, chgb_lift, expected):
     cell.write_text(core + SHIFTED_LATCH.format(clk_drop=clk_drop, chgb_lift=chgb_lift))
     figures = run_deck(BENCHES / "rs_latch.sp", [cell], tmp_path / "run")
     assert figures["set_ok"] == expected
+
+
+# OFFSET BENCH
+def test_offset_bench_reads_known_offsets_with_their_sign(tmp_path):
+    figures = run_deck(BENCHES / "comp_offset.sp", [CASES / "ideal_comp_high.spice", CASES / "ideal_comp_low.spice"], tmp_path)
+    assert figures["high_offset_mv"] == pytest.approx(10, abs=0.2)
+    assert figures["low_offset_mv"] == pytest.approx(23, abs=0.2)
+
+
+def test_offset_bench_fails_on_a_stuck_comparator(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(BENCHES / "comp_offset.sp", [CASES / "ideal_comp_high.spice", CASES / "stuck_comp_low.spice"], tmp_path)

@@ -61,7 +61,7 @@ The input pairs are drawn as two devices a side, so that the layout can interlea
 
 Both comparators have a systematic input offset, and comp_low's is large. On the schematic at tt, comp_high trips 2 mV below VH and comp_low trips 25 mV above VL, so comp_low fires about 2.2 ns before RAMP reaches VL. It comes from the output mirror ratio of 3 and the low trip point of the first inverter, and it acts as the designed offset of the plan (Ramp amplitude): the comp_low delay rows include it, and its spread over the corners is inside the 1.5 ns limit. Without it the comp_low loop delay would be about 4.2 ns at tt. The undershoot it leaves is the loop delay times 11.5 mV/ns, at most 27 mV at ss_wcs, against 46 mV in the plan.
 
-Mismatch adds a random offset that the trim must absorb, because a comparator offset moves the ramp end that it sets, and the period scales with the ramp amplitude (about 1.2 V). The offset bench (benches/comp_offset.sp) finds both trip points from a DC sweep of RAMP, and two stretch rows hold 40 mismatch samples at tt on the extracted netlists against an own target of 12 mV at 3 sigma:
+A positive offset means a late trip, past the threshold in the direction that RAMP travels there. Mismatch adds a random offset that the trim must absorb, because a comparator offset moves the ramp end that it sets, and the period scales with the ramp amplitude (about 1.2 V). The offset bench (benches/comp_offset.sp) finds both trip points from a DC sweep of RAMP, and two stretch rows hold 40 mismatch samples at tt on the extracted netlists against an own target of 12 mV at 3 sigma:
 
     signoff sim signoff/pwm800k.toml comp_offset --samples 40
 
