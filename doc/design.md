@@ -53,7 +53,7 @@ For a ramp of slope s at the input, the output current grows as B gm s t, so O2,
 
 The comp_high input pair sits in weak inversion, so its gm is the weak-inversion value (I / (n UT) with n = 1.3). Its output stage is an NMOS (1/0.45 um) driven by O2 and loaded by a PMOS (0.5/1 um) that copies the DN diode current. While RAMP is below VH that PMOS holds NB high and the NMOS is off. As RAMP rises through VH the PMOS current falls to half the tail and the NMOS takes over near its threshold, so the stage trips at about 0.65 V, draws no static current in either state, and adds no PMOS gate to O2. A plain inverter there tripped near 1 V, and on the extracted netlist of the first layout it was 4.5 ns slower at tt (20.0 against 15.5 ns). On the way back, when RAMP falls through VH during the discharge, R falls about 15 ns later on the schematic at tt, which the comp_high_release row bounds to 50 ns.
 
-comp_low needed short mirrors (L = 0.5 um). In a first version with a 5.4 uA tail and a mirror ratio of 2, 1 um mirrors gave 5.9 ns at tt on the schematic and 0.5 um mirrors 2.5 ns. Its first inverter is skewed (1 um NMOS, 0.5 um PMOS) to trip near 1 V. The output branch only carries current while RAMP is below VL, which is a few percent of the cycle, so the mirror ratio of 3 costs little of the average supply.
+comp_low needed short mirrors (L = 0.5 um). In a first version with a 5.4 uA tail and a mirror ratio of 2, 1 um mirrors gave 5.9 ns at tt on the schematic, and 0.5 um mirrors with a 4 um input pair gave 2.5 ns. Its first inverter is skewed (1 um NMOS, 0.5 um PMOS) to trip near 1 V. The output branch only carries current while RAMP is below VL, which is a few percent of the cycle, so the mirror ratio of 3 costs little of the average supply.
 
 The input pairs are drawn as two devices a side, so that the layout can interleave them (ABBA) from the same device cells.
 
