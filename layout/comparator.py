@@ -33,12 +33,12 @@ GATE_REACH = 1.2
 class Floorplan:
     """Rows of the bottom ring from its rail to the channel, and of the top ring from the channel to its rail.
 
-    A row is a list of groups, a group a list of device names with None for a dummy. A name that repeats
-    is one device drawn in as many parts. A ring of two rows holds the TAIL track and a rail between them.
-    offset moves the top ring along x against the bottom one. flipped devices are drawn mirrored left to right.
-    A tie is a pair of neighbours in a row whose first device's drain runs on Metal1 along the gate pads into
-    the gate of the second, in place of a drop. A jumper joins such a pair on Metal2 that loops away from the
-    channel, which keeps the net off the first device's own gate pad."""
+    A row is a list of groups, a group a list of device names with None for a dummy. A ring of two rows
+    holds the TAIL track and a rail between them. offset moves the top ring along x against the bottom one.
+    flipped devices are drawn mirrored left to right. A tie is a pair of neighbours in a row whose first
+    device's drain runs on Metal1 along the gate pads into the gate of the second, in place of a drop. A
+    jumper joins such a pair on Metal2 that loops away from the channel, which keeps the net off the first
+    device's own gate pad."""
 
     name: str
     bottom: list
@@ -88,23 +88,21 @@ class Drop:
     wide: bool = True
 
 
-def part_cells(circuit, floorplan, library):
-    """The cell of each device: one drawn in k parts is k devices of w*m/k side by side."""
+def device_cells(circuit, floorplan, library):
+    """The library cell of each device; every device stands once in the floorplan."""
     counts = Counter(name for rows in (floorplan.bottom, floorplan.top) for row in rows for group in row
                      for name in group if name)
+    repeated = sorted(name for name, count in counts.items() if count > 1)
+    if repeated:
+        raise SystemExit(f"{floorplan.name}: the floorplan places {repeated} more than once")
     differ = {device.name for device in circuit.devices} ^ set(counts)
     if differ:
         raise SystemExit(f"{floorplan.name}: the floorplan and the netlist differ in {sorted(differ)}")
     cells = {}
-    for name, parts in counts.items():
-        device = circuit.device(name)
-        total = device.width_nm * device.multiplier
-        if total % (parts * kit.GRID_NM):
-            raise SystemExit(f"{floorplan.name}: {name} of w={total} nm does not split into {parts} parts on the grid")
-        cell_name = kit.mos_cell_name(device.pcell, total // parts, device.length_nm, device.fingers)
+    for name in counts:
+        cell_name = circuit.device(name).cell_name
         if cell_name not in library:
-            raise SystemExit(f"{floorplan.name}: {name} in {parts} parts needs {cell_name}, which the device "
-                             f"library lacks; the netlist can give that size with m={parts}")
+            raise SystemExit(f"{floorplan.name}: {name} needs {cell_name}, which the device library lacks")
         cells[name] = cell_name
     return cells
 
@@ -170,7 +168,7 @@ class Comparator:
         except NetlistError as error:
             raise SystemExit(f"{floorplan.name}: {error}") from None
         self.cell = draw.Cell(floorplan.name, options.library)
-        self.cells = part_cells(self.circuit, floorplan, self.cell.library)
+        self.cells = device_cells(self.circuit, floorplan, self.cell.library)
         self.drops = []
         self.gates = []
         self.jumps = []

@@ -207,7 +207,7 @@ def test_comparator_missing_a_device_fails(tmp_path, device_library):
     assert not (tmp_path / "comp_low.gds").exists()
 
 
-def test_comparator_part_missing_from_library_fails(tmp_path, device_library):
+def test_comparator_size_missing_from_library_fails(tmp_path, device_library):
     netlist = tmp_path / "comp_low.spice"
     text = (ROOT / "netlist/pwm800k/comp_low.spice").read_text()
     netlist.write_text(text.replace("TAIL VDD sg13_hv_pmos w=2u", "TAIL VDD sg13_hv_pmos w=2.5u"))
@@ -221,6 +221,12 @@ def test_comparator_part_missing_from_library_fails(tmp_path, device_library):
 def comp_high_with(device_library, **changes):
     options = SimpleNamespace(netlist=ROOT / "netlist/pwm800k/comp_high.spice", library=device_library)
     return comparator.Comparator(dataclasses.replace(comp_high.FLOORPLAN, **changes), options)
+
+
+def test_device_placed_twice_fails(device_library):
+    bottom = [[[None, "XMT1", "XMT2", "XMB0", "XMT3", "XMT4", "XMT4", None]]] + comp_high.FLOORPLAN.bottom[1:]
+    with pytest.raises(SystemExit, match="XMT4"):
+        comp_high_with(device_library, bottom=bottom)
 
 
 def test_tie_between_devices_that_are_not_neighbours_fails(device_library):
