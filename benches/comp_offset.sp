@@ -2,14 +2,16 @@ comparator offset bench: trip points of comp_high and comp_low from a slow DC sw
 .param vdd=3.3
 .param vh=1.72
 .param vl=0.57
+.param ibias_high=0.25u
+.param ibias_low=1u
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VVH VH 0 {vh}
 VVL VL 0 {vl}
 VRAMP RAMP 0 1
-IBN VDD IBN 0.25u
-IBP IBP 0 1u
+IBN VDD IBN {ibias_high}
+IBP IBP 0 {ibias_low}
 
 XHIGH RAMP VH IBN RHIGH VDD VSS comp_high
 XLOW VL RAMP IBP RLOW VDD VSS comp_low
