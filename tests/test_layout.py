@@ -89,6 +89,21 @@ def test_garbled_device_line_fails(line):
     assert line in str(error.value)
 
 
+def test_instances_and_passives_are_kept_apart(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt top A B VSS\nXCORE A B VSS core\nXR A B VSS rppd w=0.5u l=20u b=2\n"
+                    "XC1 A VSS cap_cmim w=7.25u l=7.25u\nXM1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1\n.ends\n")
+    [top] = __import__("netlist").read_subcircuits(path)
+    assert [device.name for device in top.devices] == ["XM1"]
+    assert top.instances == [("XCORE", ["A", "B", "VSS"], "core")]
+    assert [name for name, _, _ in top.passives] == ["XR", "XC1"]
+
+
+def test_kit_device_without_sizes_is_not_an_instance():
+    with pytest.raises(NetlistError, match="no w= given"):
+        parse_device("XM1 D G S VSS sg13_hv_nmos", "x.spice:2")
+
+
 def test_unknown_device_fails():
     with pytest.raises(NetlistError, match="unknown device sg13_lv_nmos"):
         parse_device("XM1 D G S VSS sg13_lv_nmos w=1u l=0.13u", "x.spice:3")

@@ -1,0 +1,124 @@
+import argparse
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import config as config_file
+from . import design, sizes as sizes_file, tool
+from .cells import NetlistError
+from .equations import DesignError
+from .gmid import TableError
+from .kit import KitError
+from .sizes import SizesError
+from .spice import SimulationError, workers
+
+FAILURES = (config_file.ConfigError, DesignError, KitError, NetlistError, SimulationError, SizesError, TableError,
+            tool.CheckError)
+SIZES_HEADER = [
+    "Settled sizes of {name}, written by python -m kohtrim size {config} (make size).",
+    "The netlists and layouts are built from this file. Widths and lengths are in um; a stack is",
+    "that many devices in series on one gate, and a held group keeps the size drawn for it.",
+]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m kohtrim")
+    commands = parser.add_subparsers(dest="command", required=True)
+    size = commands.add_parser("size", help="size the oscillator of a configuration")
+    size.add_argument("config", type=Path)
+    size.add_argument("--check", action="store_true",
+                      help="steps 1 to 4 and the committed sizes at the prediction corners; no settle, and "
+                      "nothing written outside the build folder")
+    size.add_argument("--build", type=Path, default=Path("build"))
+    size.add_argument("--workers", type=int, default=workers())
+    netlist = commands.add_parser("netlist", help="write the netlists of a configuration from its sizes file")
+    netlist.add_argument("config", type=Path)
+    netlist.add_argument("--out", type=Path)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
+    try:
+        if options.command == "netlist":
+            return write_netlists(options)
+        return size(options)
+    except FAILURES as error:
+        print(f"kohtrim: {error}", file=sys.stderr)
+        return 1
+
+
+def write_netlists(options):
+    config = config_file.load(options.config)
+    op = design.operating_point(config)
+    committed = sizes_file.read(config.sizes_path)
+    folder = options.out or config.netlist_folder
+    for path in tool.write_netlists(config, op, committed, folder):
+        print(f"wrote {path}")
+    return 0
+
+
+def size(options):
+    started = time.monotonic()
+    config = config_file.load(options.config)
+    committed = sizes_file.read(config.sizes_path)
+    build = options.build / "kohtrim" / config.name
+    with ProcessPoolExecutor(max_workers=max(1, options.workers)) as executor:
+        steps = tool.Steps(build, config.kit.model_folder(), executor)
+
+        steps.begin("step 1: currents from the period equation")
+        op = tool.currents(config)
+        steps.end()
+
+        steps.begin("step 2: first sizes by the square law")
+        parameters, proposals = tool.square_law(config, op, steps, committed)
+        steps.end()
+
+        steps.begin("step 3: gm/ID tables")
+        processes = list(dict.fromkeys(config.corner(name).process for name in config.prediction_corners))
+        tables = tool.tables(config, steps, processes)
+        steps.end()
+
+        steps.begin("step 4: sizes from the tables")
+        refined = tool.refine(config, op, tables, parameters, proposals, committed)
+        steps.end()
+
+        if options.check:
+            final = committed
+            netlists = build / "netlist"
+        else:
+            steps.begin("step 5: settle at tt")
+            final, figures = tool.settle_sizes(config, op, refined, committed, steps, build)
+            steps.end()
+            netlists = config.netlist_folder
+
+        steps.begin("step 6: netlists")
+        paths = tool.write_netlists(config, op, final, netlists)
+        for path in paths:
+            print(f"wrote {path}")
+        if not options.check:
+            header = [line.format(name=config.name, config=tool.project_path(config.path)) for line in SIZES_HEADER]
+            config.sizes_path.write_text(sizes_file.text(final, header))
+            print(f"wrote {config.sizes_path}")
+        steps.end()
+
+        steps.begin("step 7: prediction table")
+        report = tool.predict(config, op, final, tables, steps, paths)
+        steps.end()
+
+    command = f"python -m kohtrim size {tool.project_path(config.path)}" + (" --check" if options.check else "")
+    document = tool.prediction_document(config, report, command)
+    target = build / "prediction.md" if options.check else tool.ROOT / "doc/prediction.md"
+    target.write_text(document)
+    print(f"wrote {target}")
+
+    per_step = ", ".join(f"{name.split(':')[0]} {count}" for name, count in steps.counts.items())
+    print(f"\nngspice runs: {steps.total()} ({per_step})")
+    print(f"wall time: {time.monotonic() - started:.1f} s")
+    failed = tool.missed(report["targets"]) + report["over_budget"]
+    if report["prediction_failed"]:
+        failed.append(report["prediction_failed"])
+    if failed:
+        raise tool.CheckError("missed: " + "; ".join(failed))
+    return 0

@@ -1,0 +1,192 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import KitError, kit as find_kit
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+
+
+class Config:
+    """A variant's targets and budgets, read from its TOML file and checked key by key."""
+
+    def __init__(self, data, path="config"):
+        self.path = str(path)
+        self.data = data
+        self.name = self.text("name")
+        try:
+            self.kit = find_kit(self.text("kit"))
+        except KitError as error:
+            raise ConfigError(f"{self.path}: kit: {error}") from None
+        self.sizes_path = Path(self.text("sizes"))
+        self.netlist_folder = Path(self.text("netlists"))
+
+        self.vh = self.number("thresholds.vh", low=0)
+        self.vl = self.number("thresholds.vl", low=0)
+        if self.vl >= self.vh:
+            raise ConfigError(f"{self.path}: thresholds.vl ({self.vl}) must lie below thresholds.vh ({self.vh})")
+        self.period_us = self.number("timing.period_us", low=0)
+        self.charge_us = self.number("timing.charge_us", low=0)
+        self.discharge_us = self.number("timing.discharge_us", low=0)
+        self.tolerance_pct = self.number("timing.tolerance_pct", low=0)
+        if abs(self.charge_us + self.discharge_us - self.period_us) > 1e-9 * self.period_us + 1e-12:
+            raise ConfigError(f"{self.path}: timing.charge_us + timing.discharge_us must equal timing.period_us")
+
+        self.capacitance_pf = self.number("capacitor.total_pf", low=0)
+        self.tiles = self.whole("capacitor.tiles")
+        self.area_ff_um2 = self.number("capacitor.area_ff_um2", low=0)
+        self.edge_ff_um = self.number("capacitor.edge_ff_um", low=0, allow_zero=True)
+
+        self.vdd = self.number("supply.vdd", low=0)
+        self.vdd_min = self.number("supply.vdd_min", low=0)
+        self.vdd_max = self.number("supply.vdd_max", low=0)
+        if not self.vdd_min <= self.vdd <= self.vdd_max:
+            raise ConfigError(f"{self.path}: supply.vdd must lie within supply.vdd_min and supply.vdd_max")
+        if self.vh >= self.vdd_min:
+            raise ConfigError(f"{self.path}: thresholds.vh must lie below supply.vdd_min")
+        self.temp = self.number("supply.temp")
+
+        self.ramp_load_ff = self.number("load.ramp_ff", low=0, allow_zero=True)
+        self.clk_load_ff = self.number("load.clk_ff", low=0, allow_zero=True)
+        self.reference_ua = self.number("reference.current_ua", low=0)
+        self.amplifier_ua = self.number("reference.amplifier_ua", low=0)
+        self.comp_high_bias_ua = self.number("bias.comp_high_ua", low=0)
+        self.comp_low_bias_ua = self.number("bias.comp_low_ua", low=0)
+
+        self.base_units = self.whole("dac.base_units")
+        self.bits = self.whole("dac.bits")
+        self.nominal_code = self.whole("dac.nominal_code", allow_zero=True)
+        if self.nominal_code >= 2 ** self.bits:
+            raise ConfigError(f"{self.path}: dac.nominal_code must be below 2 ** dac.bits")
+
+        self.design = {key: self.number(f"design.{key}", low=0) for key in (
+            "mirror_gm_id", "pair_gm_id", "load_gm_id", "follower_gm_id", "switch_drop_mv", "dump_drop_v",
+            "resistor_width_um", "resistor_segment_um", "tail_resistor_segment_um", "design_vds")}
+
+        self.gmid_width_um = self.number("gmid.width_um", low=0)
+        self.gmid_lengths_um = self.numbers("gmid.lengths_um")
+        self.gmid_vgs_step = self.number("gmid.vgs_step", low=0)
+        self.gmid_vds_step = self.number("gmid.vds_step", low=0)
+
+        self.corners = self.read_corners()
+        self.prediction_corners = self.names("prediction.corners")
+        if "tt" not in self.prediction_corners:
+            raise ConfigError(f"{self.path}: prediction.corners must include tt")
+        self.prediction_tolerance_pct = self.number("prediction.tolerance_pct", low=0)
+
+        self.budget = {key: self.number(f"budget.{key}", low=0) for key in (
+            "loop_delay_low_ns", "loop_delay_high_ns", "delay_spread_ns", "trim_margin_pct",
+            "mirror_sigma_pct", "reference_sigma_pct", "amplifier_offset_mv", "supply_limit_ua", "branch_margin_pct")}
+        branches = self.get("budget.supply_ua")
+        if not isinstance(branches, dict) or not branches:
+            raise ConfigError(f"{self.path}: budget.supply_ua must be a table of branch budgets")
+        self.supply_budget = {name: self.number(f"budget.supply_ua.{name}", low=0) for name in branches}
+
+    # READERS
+    def get(self, dotted):
+        value = self.data
+        for part in dotted.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise ConfigError(f"{self.path}: missing key {dotted}")
+            value = value[part]
+        return value
+
+    def text(self, dotted):
+        value = self.get(dotted)
+        if not isinstance(value, str) or not value:
+            raise ConfigError(f"{self.path}: {dotted} must be a non-empty string")
+        return value
+
+    def number(self, dotted, low=None, allow_zero=False):
+        value = self.get(dotted)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ConfigError(f"{self.path}: {dotted} must be a number, not {value!r}")
+        if low is not None and (value < low or (value == low and not allow_zero)):
+            raise ConfigError(f"{self.path}: {dotted} must be {'at least' if allow_zero else 'above'} {low}, not {value}")
+        return float(value)
+
+    def whole(self, dotted, allow_zero=False):
+        value = self.get(dotted)
+        if isinstance(value, bool) or not isinstance(value, int) or value < (0 if allow_zero else 1):
+            raise ConfigError(f"{self.path}: {dotted} must be a whole number {'of 0 or more' if allow_zero else 'of 1 or more'}")
+        return value
+
+    def numbers(self, dotted):
+        values = self.get(dotted)
+        if not isinstance(values, list) or not values:
+            raise ConfigError(f"{self.path}: {dotted} must be a list of numbers")
+        checked = []
+        for index, value in enumerate(values):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ConfigError(f"{self.path}: {dotted}[{index}] must be a positive number, not {value!r}")
+            checked.append(float(value))
+        if checked != sorted(set(checked)):
+            raise ConfigError(f"{self.path}: {dotted} must rise without repeats")
+        return checked
+
+    def names(self, dotted):
+        values = self.get(dotted)
+        known = {corner.name for corner in self.corners}
+        if not isinstance(values, list) or not values:
+            raise ConfigError(f"{self.path}: {dotted} must be a list of corner names")
+        for value in values:
+            if value not in known:
+                raise ConfigError(f"{self.path}: {dotted} names {value!r}, which is not a [[corner]]")
+        return list(values)
+
+    def read_corners(self):
+        entries = self.get("corner")
+        if not isinstance(entries, list) or not entries:
+            raise ConfigError(f"{self.path}: corner must be a list of [[corner]] tables")
+        corners = []
+        for index, entry in enumerate(entries):
+            where = f"corner[{index}]"
+            if not isinstance(entry, dict):
+                raise ConfigError(f"{self.path}: {where} must be a table")
+            for key in ("name", "process", "res", "cap"):
+                if key not in entry:
+                    raise ConfigError(f"{self.path}: missing key {where}.{key}")
+            if entry["process"] not in PROCESSES:
+                raise ConfigError(f"{self.path}: {where}.process must be one of {', '.join(PROCESSES)}")
+            for key in ("res", "cap"):
+                if entry[key] not in PASSIVE_CORNERS:
+                    raise ConfigError(f"{self.path}: {where}.{key} must be one of {', '.join(PASSIVE_CORNERS)}")
+            corners.append(Corner(str(entry["name"]), entry["process"], entry["res"], entry["cap"], self.temp))
+        names = [corner.name for corner in corners]
+        if len(set(names)) != len(names):
+            raise ConfigError(f"{self.path}: two corners share a name")
+        if "tt" not in names:
+            raise ConfigError(f"{self.path}: no corner is named tt")
+        return corners
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"{self.path}: no corner named {name}")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"configuration {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{path}: not readable TOML: {error}") from None
+    return Config(data, path)

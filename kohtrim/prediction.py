@@ -1,0 +1,112 @@
+from dataclasses import dataclass
+
+from . import design
+from .equations import DesignError
+
+FIGURES = (
+    ("i1_ua", "I1 (uA)"),
+    ("i2_ua", "I2 (uA)"),
+    ("charge_us", "rise time (us)"),
+    ("discharge_us", "fall time (us)"),
+    ("supply_ua", "supply (uA)"),
+)
+
+
+@dataclass
+class Row:
+    figure: str
+    corner: str
+    predicted: float
+    measured: float
+
+    @property
+    def error_pct(self):
+        if self.measured == 0:
+            raise DesignError(f"{self.figure} at {self.corner} was measured as zero")
+        return (self.predicted / self.measured - 1) * 100
+
+
+def worst(rows):
+    """The row whose prediction lies furthest from its measurement, the first of equals."""
+    if not rows:
+        raise DesignError("the prediction table is empty")
+    return max(rows, key=lambda row: abs(row.error_pct))
+
+
+def diode_vgs(table, length, per_width):
+    """Vgs of a diode: Vds equals Vgs, found by two passes over the table."""
+    vgs = table.vgs_at_density(length, per_width, 1.0)
+    return table.vgs_at_density(length, per_width, max(vgs, min(table.drains[length])))
+
+
+def predict(config, op, sizes, tables, passives):
+    """I1, I2, rise and fall times and supply by hand from the sizes, the tables and the passive values.
+
+    The amplifier is taken as ideal, mirrors copy by their width ratios with gds/ID from the tables
+    for the drain voltages, and the ramp runs from VL to VH into the tiles and the RAMP load.
+    """
+    kit = config.kit
+    nmos, pmos = tables[kit.nmos], tables[kit.pmos]
+    reference = config.vl / passives.resistances[0]
+
+    ref = sizes["vi_ref"]["reference"]
+    master = sizes["pwm800k_osc"]["master"]
+    ref_vgs = diode_vgs(pmos, ref["l"], reference / (design.REFERENCE_UNITS * ref["w"]))
+    unit = sizes["ramp_core"]["unit"]
+    stack = unit["stack"]
+    master_current = reference * master["w"] / ref["w"]
+    im_vgs = diode_vgs(nmos, unit["l"], master_current / (design.MASTER_UNITS * unit["w"]) * stack)
+    lambda_p = pmos.at(ref["l"], ref_vgs, ref_vgs)[2]
+    master_current *= 1 + lambda_p * ((config.vdd - im_vgs) - ref_vgs)
+
+    lambda_n = nmos.at(unit["l"], im_vgs, im_vgs)[2] / stack
+    source = sizes["ramp_core"]["source"]
+    leg = master_current * design.LEG_UNITS / design.MASTER_UNITS
+    pd_vgs = diode_vgs(pmos, source["l"], leg / (design.PMOS_UNITS * source["w"]))
+    leg *= 1 + lambda_n * ((config.vdd - pd_vgs) - im_vgs)
+    middle = (config.vh + config.vl) / 2
+    lambda_source = pmos.at(source["l"], pd_vgs, pd_vgs)[2]
+    i1 = leg * (1 + lambda_source * ((config.vdd - middle) - pd_vgs))
+
+    sink = sizes["ramp_core"]["sink"]
+    i2 = master_current * op.sink_units * sink["w"] / (design.MASTER_UNITS * unit["w"])
+    i2 *= 1 + lambda_n * (middle - im_vgs)
+
+    capacitance = config.tiles * passives.tile_farad + config.ramp_load_ff * 1e-15
+    rise = capacitance * op.swing / i1
+    fall = capacitance * op.swing / i2
+
+    pair = sizes["vi_ref"]["pair"]
+    tail_vgs = pmos.vgs_at_density(pair["l"], config.amplifier_ua * 0.5e-6 / pair["w"], 1.0)
+    amplifier = (config.vdd - config.vl - tail_vgs) / passives.resistances[1]
+    comparators = sum(group.current * group.count for group in design.held_groups(config, sizes)
+                      if group.name in ("bias", "tail"))
+    comparators += sum(group.current * group.count for group in design.held_groups(config, sizes)
+                       if group.cell == "comp_high" and group.name == "mirror_p")
+    duty = rise / (rise + fall)
+    supply = reference + amplifier + master_current + leg + (i1 + i2) * duty + comparators
+    return {"i1_ua": i1 * 1e6, "i2_ua": i2 * 1e6, "charge_us": rise * 1e6, "discharge_us": fall * 1e6,
+            "supply_ua": supply * 1e6}
+
+
+def rows(predicted, measured, corners):
+    found = []
+    for key, label in FIGURES:
+        for corner in corners:
+            found.append(Row(label, corner, predicted[corner][key], getattr(measured[corner], key)))
+    return found
+
+
+def markdown(rows_found, corners, command):
+    header = ["figure"] + [f"{corner} predicted" for corner in corners] + [f"{corner} simulated" for corner in corners] + \
+        [f"{corner} error %" for corner in corners]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    by_figure = {}
+    for row in rows_found:
+        by_figure.setdefault(row.figure, {})[row.corner] = row
+    for figure, entries in by_figure.items():
+        cells = [figure] + [f"{entries[corner].predicted:.3f}" for corner in corners] + \
+            [f"{entries[corner].measured:.3f}" for corner in corners] + [f"{entries[corner].error_pct:+.1f}" for corner in corners]
+        lines.append("| " + " | ".join(cells) + " |")
+    far = worst(rows_found)
+    return "\n".join(lines) + f"\n\nThe largest error is {far.error_pct:+.1f}% ({far.figure} at {far.corner}).\n"

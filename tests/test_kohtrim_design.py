@@ -1,0 +1,112 @@
+import subprocess
+import sys
+
+import pytest
+
+from kohtrim import config as config_file, design, passives
+from kohtrim import kit as kits
+from kohtrim.config import Corner
+from kohtrim.equations import DesignError, tile_capacitance
+from kohtrim.gmid import Table
+from kohtrim.spice import run_ngspice
+from conftest import ROOT
+
+KIT = kits.kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_file.load(ROOT / "configs/pwm800k.toml")
+
+
+# OPERATING POINT
+def test_operating_point_of_pwm800k(config):
+    op = design.operating_point(config)
+    assert (op.i1, op.i2) == (pytest.approx(2e-6), pytest.approx(23e-6))
+    assert op.sink_units == 23
+    assert op.master == pytest.approx(4e-6)
+    assert op.reference == pytest.approx(4e-6 * 78 / 61)
+    assert op.resistor == pytest.approx(0.57 / (4e-6 * 78 / 61))
+
+
+def test_mirror_stages_of_pwm800k(config):
+    op = design.operating_point(config)
+    mirrors = design.mirrors(op, config)
+    assert mirrors["nmos"][2] == [(pytest.approx(4e-6), pytest.approx(2e-6)), (pytest.approx(4e-6), pytest.approx(23e-6))]
+
+
+# MIRROR LENGTH AND STACK
+def flat_rows(per_width_at):
+    """A table whose current density at gm/ID 5 is per_width_at[length], flat in Vds."""
+    rows = []
+    for length, per_width in per_width_at.items():
+        for vds in (0.5, 1.0, 1.5):
+            for vgs, gm_id in ((0.7, 10.0), (0.9, 5.0), (1.1, 3.0)):
+                rows.append((length, vgs, vds, per_width * (vgs / 0.9) ** 2, gm_id, 0.01))
+    return rows
+
+
+def test_shortest_length_within_the_density_is_taken():
+    table = Table(flat_rows({1.0: 4e-6, 4.0: 1e-6, 10.0: 0.4e-6}))
+    # 1e-6 A/um over 4 um is 0.25 uA/um2, inside 0.3.
+    assert design.mirror_length(table, 5.0, 1.0, 0.3e-6, 0.45)[:2] == (4.0, 1)
+
+
+def test_stack_past_the_longest_length():
+    table = Table(flat_rows({1.0: 4e-6, 10.0: 0.4e-6}))
+    # One 10 um device gives 0.04 uA/um2; two in series 0.01; the limit is 0.02.
+    length, stack, per_width = design.mirror_length(table, 5.0, 1.0, 0.02e-6, 0.45)
+    assert (length, stack) == (10.0, 2)
+    assert per_width == pytest.approx(0.2e-6)
+
+
+def test_density_out_of_reach_fails():
+    table = Table(flat_rows({10.0: 0.4e-6}))
+    with pytest.raises(DesignError, match="no length or stack"):
+        design.mirror_length(table, 5.0, 1.0, 1e-12, 0.45)
+
+
+# PASSIVES AGAINST THE HAND VALUES
+def test_rppd_and_cmim_against_the_hand_values(tmp_path, config):
+    models = KIT.model_folder()
+    resistor = {"w": 0.5, "l": 20.0, "bends": 0}
+    tile = {"w": 7.25, "l": 7.25}
+    run = passives.run(KIT, "passives", KIT.corner_lines(Corner("tt", "tt", "typ", "typ", 27), models), [resistor], tile)
+    values = passives.read(run_ngspice(run, tmp_path / "passives", models), 1)
+    # 260 ohm a square over 40 squares, within the head and width terms of the model
+    assert values.resistances[0] == pytest.approx(260 * 20 / 0.5, rel=0.03)
+    assert values.tile_farad * 1e15 == pytest.approx(tile_capacitance(7.25, config.area_ff_um2, config.edge_ff_um), rel=0.01)
+
+
+# COMMAND LINE
+def kohtrim(*arguments):
+    return subprocess.run([sys.executable, "-m", "kohtrim", *arguments], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_on_a_missing_configuration_fails(tmp_path):
+    run = kohtrim("size", str(tmp_path / "none.toml"), "--check")
+    assert run.returncode == 1
+    assert "is missing" in run.stderr
+
+
+def test_command_on_an_unknown_kit_fails(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text((ROOT / "configs/pwm800k.toml").read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    run = kohtrim("netlist", str(path), "--out", str(tmp_path / "out"))
+    assert run.returncode == 1
+    assert "unknown kit 'nokit'" in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# KIT COEFFICIENTS
+def test_pelgrom_coefficients_of_the_kit():
+    coefficients = KIT.mismatch()
+    assert coefficients[KIT.nmos] == {"avt_mv_um": pytest.approx(7.0), "abeta_pct_um": pytest.approx(0.5)}
+    assert coefficients[KIT.pmos] == {"avt_mv_um": pytest.approx(4.5), "abeta_pct_um": pytest.approx(0.4)}
+
+
+def test_mismatch_file_without_a_coefficient_fails(tmp_path):
+    text = (KIT.model_folder() / KIT.mismatch_library).read_text()
+    (tmp_path / KIT.mismatch_library).write_text(text.replace("sg13g2_hv_pmos_delvto_mm", "sg13g2_hv_pmos_other"))
+    with pytest.raises(kits.KitError, match="sg13g2_hv_pmos_delvto_mm"):
+        KIT.mismatch(tmp_path)
