@@ -1,29 +1,46 @@
 CONFIG ?= pwm800k
-CELLS := comp_high comp_low rs_latch
+DRAWN := comp_high comp_low rs_latch
 PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-NETLISTS := $(CELLS:%=netlist/$(CONFIG)/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SIZES := configs/$(CONFIG).toml configs/$(CONFIG).sizes.toml
+TOOL := $(wildcard kohtrim/*.py)
+BUILT := build/netlist/$(CONFIG)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all $(CONFIG) layouts test signoff check clean
+.PHONY: all $(CONFIG) size size-check netlists layouts test signoff check clean
 
 all: $(CONFIG)
 
-$(CONFIG): layouts
+# The sizing tool on the committed sizes (steps 1 to 4 and the oscillator at tt), then the netlists and layouts.
+$(CONFIG): size-check layouts
+
+size-check:
+	@start=$$(date +%s); $(PYTHON) -m kohtrim size configs/$(CONFIG).toml --check; status=$$?; \
+	echo "stage sizes check: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The whole tool with the settle, outside CI: rewrites the sizes file, the netlists and doc/prediction.md.
+size:
+	$(PYTHON) -m kohtrim size configs/$(CONFIG).toml
+
+netlists: $(BUILT)/.written
+
+$(BUILT)/.written: $(SIZES) $(TOOL)
+	$(PYTHON) -m kohtrim netlist configs/$(CONFIG).toml --out $(BUILT)
+	touch $@
 
 layouts: $(LAYOUTS)
 
-build/devices/devices.gds: layout/devices.py layout/kit.py layout/netlist.py $(NETLISTS)
-	klayout -zz -r layout/devices.py
+build/devices/devices.gds: layout/devices.py layout/kit.py layout/netlist.py $(BUILT)/.written
+	klayout -zz -rd netlists=$(BUILT) -r layout/devices.py
 
-build/gds/%.gds: layout/%.py layout/draw.py build/devices/devices.gds netlist/$(CONFIG)/%.spice
-	$(PYTHON) layout/$*.py
+build/gds/%.gds: layout/%.py layout/draw.py build/devices/devices.gds $(BUILT)/.written
+	$(PYTHON) layout/$*.py --netlist $(BUILT)/$*.spice
 
 test:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -rxX tests
 
 signoff: layouts
 	signoff run signoff/$(CONFIG).toml

@@ -8,6 +8,8 @@ import kit
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 PARAMETERS = {"w", "l", "ng", "m"}
+# Passive devices are drawn by their own cells and not read here.
+PASSIVES = {"rppd", "cap_cmim"}
 
 
 class NetlistError(ValueError):
@@ -46,6 +48,8 @@ class Subcircuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    passives: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -142,10 +146,16 @@ def read_subcircuits(path):
         elif word.startswith("."):
             continue
         else:
-            device = parse_device(text, where)
             if not current:
                 raise NetlistError(f"{where}: device outside a .subckt: {text}")
-            current.devices.append(device)
+            words = text.split()
+            positional = [part for part in words if "=" not in part]
+            if words[0][0] in "xX" and len(positional) == len(words) >= 2 and words[-1].lower() not in kit.MOS:
+                current.instances.append((words[0], words[1:-1], words[-1]))
+            elif len(positional) >= 2 and positional[-1].lower() in PASSIVES:
+                current.passives.append((words[0], positional[-1].lower(), text))
+            else:
+                current.devices.append(parse_device(text, where))
     if current:
         raise NetlistError(f"{path.name}: {current.name} has no .ends")
     return found
