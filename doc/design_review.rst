@@ -16,12 +16,12 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - Seven corners of four benches that each trim again come to about 200 extracted transients, which is more simulation than CI has on two cores.
      - serious
      - One osc bench trims once for each corner and reuses the code, the code is predicted from a period model, the SciPy settle stays out of CI, and every stage has a time budget.
-     - ``.ci/run`` prints the wall time of each stage and the ngspice run count now. The osc bench and the 20 s timing of one extracted transient come with the top cell (stage 3).
+     - ``.ci/run`` prints the wall time of each stage (the sizes check among them) and the ngspice run count now, and the sizing tool prints the runs and wall time of each step. The osc bench and the 20 s timing of one extracted transient come with the top cell (stage 3).
    * - R2
      - An optimiser stop in CI can round widths to other grid points on another machine, so CI would sign off netlists that differ from the committed ones.
      - serious
      - The settled sizes file is committed and is the source of netlists and layouts, CI compares the regenerated netlists byte for byte, and pool results are collected by key.
-     - The sizing tool and its ``[[rebuilt]]`` entry, with the shuffled-completion executor test (stage 2).
+     - The ``[[rebuilt]]`` entry in ``signoff/pwm800k.toml`` holds the netlists written from the committed sizes file equal to the committed ones, byte for byte. ``tests/test_kohtrim_spice.py::test_shuffled_completion_gives_the_serial_results_by_key`` runs six decks through an executor whose jobs finish in a shuffled order and compares the results with a serial run. The settle runs only in ``make size``.
    * - R3
      - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
      - serious
@@ -74,3 +74,28 @@ Two cases found later by reading the plan and the specification. Each held for t
      - The trim range keeps 2% beyond the worst corner for all mismatch outside the DAC (reference amplifier offset, mirrors, comparators), and no bench trims a mismatch sample of the whole oscillator at the slow end.
      - The 3 sigma untrimmed period spread of vi_ref, the mirrors and the comparators is added to both ends of the trim range, and whole-oscillator mismatch trims run at ss_wcs and ff_bcs.
      - Still open. The comparator part is measured now: 40 mismatch samples of the extracted comparators at tt give 3 sigma offsets of 26 mV (comp_high) and 73 mV (comp_low), about 6.4% of the period together, which alone exceeds the 2% margin (doc/design.md, Offset). The stretch rows ``comp_high_offset`` and ``comp_low_offset`` print it. vi_ref, the mirrors and the DAC are not built yet, and the trim range is settled with the DAC (``open:study:trim_residual``, ``pwm800k:spec:period_error*``).
+
+Found while sizing
+------------------
+
+Two faults found in the schematic transients of the sizing tool's settle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With only the two ramp switches, the I2 sink fell into the linear region while its switch was open, and its channel charge moved the shared master gate by about 100 mV at each start of the discharge. I2 reached 37 uA against 23 uA, and I1 started each charge about 40% high.
+     - serious
+     - Both sources are steered: a dump switch keeps each one in saturation while its ramp switch is open. This costs I2 during the charge, about 24 uA of average supply, inside the 80 uA limit.
+     - The prediction table of ``python -m kohtrim size --check`` in ``make pwm800k``, which fails when the simulated I2 lies more than 25% from the hand value (5.2% at tt now, doc/prediction.md).
+   * - S2
+     - Transients of the whole oscillator stopped with "timestep too small" where the latch switches: twice in the first settles with the default trapezoidal steps, and 5 times in 24 runs with perturbed sizes with Gear steps alone.
+     - moderate
+     - The tool's oscillator deck uses Gear steps with reltol 1e-4.
+     - Every transient of the tool fails the step that ran it when ngspice stops; 17 runs of the settle and 3 of the prediction ran in the committed ``make size``.

@@ -2,7 +2,7 @@
 
 kohtrim sizes, draws and signs off the trimmed ramp oscillator that clocks the PWM loop of a boost converter on IHP SG13G2. The oscillator is built from the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), rppd and cap_cmim. A PMOS source charges the ramp capacitor to VH, an NMOS sink discharges it to VL, two comparators drive a NOR RS latch with RST, and both currents mirror one master current set by a 5-bit trim DAC. The first configuration is pwm800k (800 kHz).
 
-The cells drawn so far are comp_high, comp_low and rs_latch. The design notes are in doc/design.md and the design review table in doc/design_review.rst.
+The sizing tool (`python -m kohtrim`) turns a configuration into the sizes file and the netlists of every cell. The cells drawn so far are comp_high, comp_low and rs_latch; ramp_core, cap_array, vi_ref and the top cell pwm800k_osc have netlists but no layout yet. The design notes are in doc/design.md, the prediction table in doc/prediction.md and the design review table in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
@@ -10,37 +10,53 @@ The project needs these tools on the PATH, as the `chip` machine kind provides t
 
 | tool | used for |
 |---|---|
-| ngspice (45) with the kit's OSDI models | benches |
+| ngspice (45) with the kit's OSDI models | the sizing tool and the benches |
 | KLayout (0.30) | the kit's PCells and DRC deck |
 | Magic and Netgen | extraction and LVS, called by signoff |
 | `signoff` | the project's sign-off command |
-| Python 3.11 with pip, GNU make | layout scripts and tests |
+| Python 3.11 with pip, GNU make | the sizing tool, layout scripts and tests |
 
 The kit ihp-sg13g2 must lie under `$PDK_ROOT`. The Python packages are pinned in requirements.txt:
 
     python3 -m pip install -r requirements.txt
 
-gdstk is taken from PyPI. `.ci/run` makes the same installs and then runs both commands below.
+gdstk, NumPy, SciPy and pytest are taken from PyPI. `.ci/run` makes the same installs and then runs both commands below.
 
 ## Commands
 
-Build pwm800k (the device library and the cell layouts from the committed netlists):
+Run the sizing tool on pwm800k and build the netlists and layouts:
 
     make pwm800k
+
+This runs `python -m kohtrim size configs/pwm800k.toml --check` (the current equations, the square-law sizes, the gm/ID tables, the sizes from the tables, and the oscillator on the committed sizes at tt, ff and ss with the prediction table), then writes the netlists to build/netlist/pwm800k from configs/pwm800k.sizes.toml and draws the cells from them. It fails when the period, charge time, discharge time or supply current at tt misses its target.
 
 Run the unit tests and the whole sign-off:
 
     make check
 
-`make check` runs `pytest` on tests/ and then `signoff run signoff/pwm800k.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every row, cell, fault, check and view not built or not met yet.
+`make check` runs `pytest` on tests/ and then `signoff run signoff/pwm800k.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every row, cell, fault, check and view not built or not met yet. The `rebuilt` check holds the committed netlists in netlist/pwm800k equal to the ones just built, byte for byte.
+
+To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file.
+
+## Runs on more than one machine
+
+Every ngspice run of the tool goes through one executor, each run in its own folder under build/kohtrim with one ngspice thread, and the results are collected by key. `make size` uses a process pool over the cores of the machine (`--workers N` sets its size). When a sweep outgrows one machine, any `concurrent.futures` executor can be given to `kohtrim.tool.Steps` in its place, for example the executor of a Dask cluster:
+
+    from dask.distributed import Client
+    from kohtrim import tool
+    steps = tool.Steps(build, kit.model_folder(), Client("tcp://scheduler:8786").get_executor())
+
+The build folder must then lie on a file system that every worker sees, and every worker needs ngspice and the kit under the same `$PDK_ROOT`.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| netlist/pwm800k/ | cell netlists |
-| layout/ | device library script (KLayout), one gdstk script for each cell, layer map reader |
+| kohtrim/ | the sizing tool |
+| configs/ | pwm800k.toml (targets and budgets) and pwm800k.sizes.toml (sizes written by the tool) |
+| netlist/pwm800k/ | cell netlists written by the tool, committed |
+| layout/ | device library script (KLayout), one gdstk script for each drawn cell, layer map reader |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design notes and design review table |
-| tests/ | unit tests |
+| doc/ | design notes, prediction table and design review table |
+| tests/ | unit tests, cases written here and fault patches |
