@@ -26,7 +26,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
      - serious
      - The amplifier tail is fed from its own rppd resistor to VDD. A power-up bench starts every node at 0 V, and a nodeset operating point looks for a second solution.
-     - vi_ref and the powerup bench (stage 3), listed in ``signoff/pending`` as ``open:bench:powerup``.
+     - The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD. Nothing simulates a power-up yet: the powerup bench is listed in ``signoff/pending`` as ``open:bench:powerup``, and vi_ref's own bench and layout as ``open:cell:vi_ref``.
    * - R4
      - The discharge-end delay lengthens the period 12.5 times over, so slow comparators push the slow corner past code 31.
      - serious
