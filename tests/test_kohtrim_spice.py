@@ -9,10 +9,22 @@ from kohtrim import kit as kits
 from kohtrim.kit import KitError
 from kohtrim.raw import RawError, read_raw
 from kohtrim.spice import Result, Run, SimulationError, run_batch, run_ngspice
-from conftest import ROOT
 
-CASES = ROOT / "tests/cases"
 KIT = kits.kit("ihp-sg13g2")
+DIVIDER_RAW = """\
+Title: divider
+Date: Fri Dec 25 10:00:00  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 2
+No. Points: 1
+Variables:
+\t0\tv(a)\tvoltage
+\t1\tv(b)\tvoltage
+Values:
+ 0\t1.000000000000000e+00
+\t5.000000000000000e-01
+"""
 
 
 @pytest.fixture(scope="module")
@@ -26,8 +38,10 @@ def divider_deck(top, bottom):
 
 
 # RAW FILES
-def test_raw_file_is_read():
-    [(name, vectors)] = read_raw(CASES / "divider.raw")
+def test_raw_file_is_read(tmp_path):
+    path = tmp_path / "divider.raw"
+    path.write_text(DIVIDER_RAW)
+    [(name, vectors)] = read_raw(path)
     assert name == "Operating Point"
     assert vectors == {"v(a)": [1.0], "v(b)": [0.5]}
 
@@ -41,7 +55,7 @@ def test_raw_file_is_read():
     ("Plotname: Operating Point\n", "", "Plotname"),
 ])
 def test_garbled_raw_file_fails(tmp_path, old, new, message):
-    text = (CASES / "divider.raw").read_text()
+    text = DIVIDER_RAW
     assert old in text
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace(old, new))
@@ -51,7 +65,7 @@ def test_garbled_raw_file_fails(tmp_path, old, new, message):
 
 def test_raw_file_cut_before_its_values_fails(tmp_path):
     path = tmp_path / "cut.raw"
-    path.write_text((CASES / "divider.raw").read_text().split("Values:")[0])
+    path.write_text(DIVIDER_RAW.split("Values:")[0])
     with pytest.raises(RawError, match="Values"):
         read_raw(path)
 
