@@ -89,7 +89,7 @@ def size(options):
             netlists = build / "netlist"
         else:
             steps.begin("step 5: settle at tt")
-            final, figures = tool.settle_sizes(config, op, refined, committed, steps, build)
+            final, _ = tool.settle_sizes(config, op, refined, committed, steps, build)
             steps.end()
             netlists = config.netlist_folder
 
@@ -109,7 +109,8 @@ def size(options):
 
     command = f"python -m kohtrim size {tool.project_path(config.path)}" + (" --check" if options.check else "")
     document = tool.prediction_document(config, report, command)
-    target = build / "prediction.md" if options.check else tool.ROOT / "doc/prediction.md"
+    # Paths of the configuration are taken from the project's root, where make runs the tool.
+    target = build / "prediction.md" if options.check else Path("doc/prediction.md")
     target.write_text(document)
     print(f"wrote {target}")
 
