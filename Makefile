@@ -14,7 +14,8 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 all: $(CONFIG)
 
-# The sizing tool on the committed sizes (steps 1 to 4 and the oscillator at tt), then the netlists and layouts.
+# The sizing tool on the committed sizes (steps 1 to 4 and the oscillator at the prediction corners), then the
+# netlists and layouts.
 $(CONFIG): size-check layouts
 
 size-check:

@@ -72,7 +72,7 @@ def size(options):
         steps.end()
 
         steps.begin("step 2: first sizes by the square law")
-        parameters, proposals = tool.square_law(config, op, steps, committed)
+        _, proposals = tool.square_law(config, op, steps, committed)
         steps.end()
 
         steps.begin("step 3: gm/ID tables")
@@ -81,12 +81,13 @@ def size(options):
         steps.end()
 
         steps.begin("step 4: sizes from the tables")
-        refined = tool.refine(config, op, tables, parameters, proposals, committed)
+        refined = tool.refine(config, op, tables, proposals, committed)
         steps.end()
 
         if options.check:
+            # The netlists that make lays out and signoff compares, so the check simulates those.
             final = committed
-            netlists = build / "netlist"
+            netlists = options.build / "netlist" / config.name
         else:
             steps.begin("step 5: settle at tt")
             final, _ = tool.settle_sizes(config, op, refined, committed, steps, build)

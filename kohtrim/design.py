@@ -239,7 +239,7 @@ def mirror_length(table, gm_id, vds, density_limit, kit_least):
                       f"{density_limit * 1e6:.4f} uA/um2 at gm/ID {gm_id:g}")
 
 
-def refine(config, op, tables, parameters, mismatch, kit):
+def refine(config, op, tables, mismatch, kit):
     """Sizes of every group from the gm/ID tables and the mismatch budgets."""
     vds = config.design["design_vds"]
     found = {}
@@ -303,9 +303,9 @@ def refine(config, op, tables, parameters, mismatch, kit):
     tail = by_key["vi_ref.tail_resistor"]
     pair_size = found[pair.key]
     tail_vgs = tables[kit.pmos].vgs_at_density(pair_size.l, pair.current / pair_size.w, vds)
-    tail.resistance = (config.vdd - config.vl - tail_vgs) / tail.current
-    segment, bends = equations.resistor_length(tail.resistance, sheet, width, config.design["tail_resistor_segment_um"])
-    found[tail.key] = Size(width, equations.snap(segment), bends=bends, note=f"{tail.resistance / 1e6:.2f} MOhm")
+    resistance = (config.vdd - config.vl - tail_vgs) / tail.current
+    segment, bends = equations.resistor_length(resistance, sheet, width, config.design["tail_resistor_segment_um"])
+    found[tail.key] = Size(width, equations.snap(segment), bends=bends, note=f"{resistance / 1e6:.2f} MOhm")
 
     tile = by_key["cap_array.tile"]
     side = equations.snap(equations.tile_side(tile.capacitance * 1e15, config.area_ff_um2, config.edge_ff_um))

@@ -23,7 +23,7 @@ def sweep_deck(kit, model, corner_lines, width_um, length_um, vdd, vgs_step, vds
         "VD D 0 0",
         ".control",
         f"dc VG 0 {sign * vdd:g} {sign * vgs_step:g} VD {sign * vds_step:g} {sign * vdd:g} {sign * vds_step:g}",
-        f"write out.raw v(g) v(d) i(vd)",
+        "write out.raw v(g) v(d) i(vd)",
         ".endc",
         ".end",
     ]) + "\n"

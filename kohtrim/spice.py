@@ -54,6 +54,15 @@ def spiceinit(models):
     return source.read_text() + f"\nset num_threads=1\nset rndseed={SEED}\nset filetype=ascii\n"
 
 
+def kit_name(models):
+    """The kit's folder under PDK_ROOT, which the kit's .spiceinit reads as $PDK."""
+    root = os.environ.get("PDK_ROOT")
+    try:
+        return Path(models).resolve().relative_to(Path(root).resolve()).parts[0]
+    except (TypeError, ValueError, IndexError):
+        raise SimulationError(f"the models {models} do not lie under PDK_ROOT ({root})") from None
+
+
 def error_lines(output):
     found = []
     for line in output.splitlines():
@@ -73,7 +82,7 @@ def run_ngspice(run, folder, models, ngspice="ngspice"):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
     (folder / "run.sp").write_text(run.deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=kit_name(models), OMP_NUM_THREADS="1")
     try:
         finished = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                   env=environment, timeout=TIMEOUT_S)

@@ -114,10 +114,10 @@ def design_corner(config, process):
 
 
 # STEP 4
-def refine(config, op, found, parameters, proposals, committed):
+def refine(config, op, found, proposals, committed):
     kit = config.kit
     tables_tt = {model: found[(model, "tt")] for model in (kit.nmos, kit.pmos)}
-    refined = design.refine(config, op, tables_tt, parameters, kit.mismatch(), kit)
+    refined = design.refine(config, op, tables_tt, kit.mismatch(), kit)
     rows = []
     for group in design.groups(config, op):
         size = refined[group.key]

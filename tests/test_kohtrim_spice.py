@@ -93,6 +93,12 @@ def test_missing_model_file_fails(tmp_path, monkeypatch):
         KIT.model_folder()
 
 
+def test_models_outside_the_kit_root_fail(tmp_path, models, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="do not lie under PDK_ROOT"):
+        run_ngspice(Run("divider", divider_deck(3, 1)), tmp_path / "divider", models)
+
+
 def test_missing_library_in_a_deck_fails(tmp_path, models):
     deck = divider_deck(3, 1).replace("VA A 0 1", f".lib {tmp_path}/none.lib mos_tt\nVA A 0 1")
     with pytest.raises(SimulationError, match="failed"):
