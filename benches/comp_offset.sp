@@ -3,7 +3,7 @@ comparator offset bench: trip points of comp_high and comp_low from a slow DC sw
 .param vh=1.72
 .param vl=0.57
 .param ibias_high=0.25u
-.param ibias_low=1u
+.param ibias_low=0.5u
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -14,7 +14,9 @@ IBN VDD IBN {ibias_high}
 IBP IBP 0 {ibias_low}
 
 XHIGH RAMP VH IBN RHIGH VDD VSS comp_high
-XLOW VL RAMP IBP RLOW VDD VSS comp_low
+* Both tails of comp_low on, as at the VL crossing.
+VDIS DIS 0 {vdd}
+XLOW VL RAMP IBP DIS RLOW VDD VSS comp_low
 
 .control
 dc VRAMP 1.62 1.82 0.1m

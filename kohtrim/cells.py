@@ -57,51 +57,65 @@ class Netlist:
 
 
 # CELLS
-def comp_high(kit, sizes):
-    net = Netlist(kit, sizes, "comp_high", "INP INN IBN OUT VDD VSS", "NMOS-input comparator at VH, OUT high while INP > INN")
-    net.section("bias mirror")
-    net.mos("XMB0", "IBN", "IBN", "VSS", "VSS", "nmos", "bias")
-    for index in range(1, 5):
-        net.mos(f"XMT{index}", "TAIL", "IBN", "VSS", "VSS", "nmos", "tail")
+def comparator_core(net, plan, rail, load_rail, through):
+    """Pair, diode loads, their copies onto O2 and the second mirror of a comparator.
+
+    The load named by `through` is copied into the second mirror, which turns its current round onto
+    O2; the other load is copied straight onto O2.  O2 rises while DN carries more than DP.  The side
+    that carries the tail at rest is the one copied straight, so at rest no copy draws current.
+    """
+    kind, load = plan.input_kind, plan.load_kind
+    direct = "DP" if through == "DN" else "DN"
     net.section("input pair")
     for name, drain, gate in (("XMI1A", "DN", "INN"), ("XMI1B", "DN", "INN"), ("XMI2A", "DP", "INP"), ("XMI2B", "DP", "INP")):
-        net.mos(name, drain, gate, "TAIL", "VSS", "nmos", "pair")
+        net.mos(name, drain, gate, "TAIL", rail, kind, "pair")
     net.section("diode loads")
-    net.mos("XMLN", "DN", "DN", "VDD", "VDD", "pmos", "load")
-    net.mos("XMLP", "DP", "DP", "VDD", "VDD", "pmos", "load")
-    net.section("output mirrors")
-    net.mos("XMP1", "MN", "DN", "VDD", "VDD", "pmos", "mirror_p")
-    net.mos("XMN1", "MN", "MN", "VSS", "VSS", "nmos", "mirror_n")
-    net.mos("XMN2", "O2", "MN", "VSS", "VSS", "nmos", "mirror_n")
-    net.mos("XMO1", "O2", "DP", "VDD", "VDD", "pmos", "output_p")
-    net.section("output buffer")
-    net.mos("XMAN", "NB", "O2", "VSS", "VSS", "nmos", "buffer_n")
-    net.mos("XMAP", "NB", "DN", "VDD", "VDD", "pmos", "buffer_p")
+    net.mos("XMLN", "DN", "DN", load_rail, load_rail, load, "load")
+    net.mos("XMLP", "DP", "DP", load_rail, load_rail, load, "load")
+    net.section("load copies")
+    for index in range(1, plan.copy_units + 1):
+        net.mos(f"XMC{index}", "MID", through, load_rail, load_rail, load, "load")
+    for index in range(1, plan.copy_units + 1):
+        net.mos(f"XMO{index}", "O2", direct, load_rail, load_rail, load, "load")
+    net.section("second mirror")
+    net.mos("XMS1", "MID", "MID", rail, rail, kind, "second")
+    net.mos("XMS2", "O2", "MID", rail, rail, kind, "second")
+
+
+def comp_high(kit, sizes, plan):
+    net = Netlist(kit, sizes, "comp_high", "INP INN IBN OUT VDD VSS", "NMOS-input comparator at VH, OUT high while INP > INN")
+    net.section("bias mirror and tail")
+    net.mos("XMB0", "IBN", "IBN", "VSS", "VSS", "nmos", "bias")
+    for index in range(1, plan.tail_units + 1):
+        net.mos(f"XMT{index}", "TAIL", "IBN", "VSS", "VSS", "nmos", "bias")
+    # At rest RAMP lies below VH and DN carries the tail, so DP goes through the second mirror.
+    comparator_core(net, plan, "VSS", "VDD", "DP")
+    net.section("output buffer, three inverters: OUT is high while O2 is low")
+    net.mos("XMAN", "NA", "O2", "VSS", "VSS", "nmos", "buffer_n")
+    net.mos("XMAP", "NA", "O2", "VDD", "VDD", "pmos", "buffer_p")
+    net.mos("XMBN", "NB", "NA", "VSS", "VSS", "nmos", "buffer_n")
+    net.mos("XMBP", "NB", "NA", "VDD", "VDD", "pmos", "buffer_p")
     net.mos("XMON", "OUT", "NB", "VSS", "VSS", "nmos", "out_n")
     net.mos("XMOP", "OUT", "NB", "VDD", "VDD", "pmos", "out_p")
     return net.text()
 
 
-def comp_low(kit, sizes):
-    net = Netlist(kit, sizes, "comp_low", "INP INN IBP OUT VDD VSS", "PMOS-input comparator at VL, OUT high while INP > INN")
-    net.section("bias mirror")
+def comp_low(kit, sizes, plan):
+    net = Netlist(kit, sizes, "comp_low", "INP INN IBP DIS OUT VDD VSS",
+                  "PMOS-input comparator at VL with a boost tail while DIS is high, OUT high while INP > INN")
+    net.section("bias mirror and standing tail")
     net.mos("XMB0", "IBP", "IBP", "VDD", "VDD", "pmos", "bias")
-    for index in range(1, 9):
-        net.mos(f"XMT{index}", "TAIL", "IBP", "VDD", "VDD", "pmos", "tail")
-    net.section("input pair")
-    for name, drain, gate in (("XMI1A", "DN", "INN"), ("XMI1B", "DN", "INN"), ("XMI2A", "DP", "INP"), ("XMI2B", "DP", "INP")):
-        net.mos(name, drain, gate, "TAIL", "VDD", "pmos", "pair")
-    net.section("diode loads")
-    net.mos("XMLN", "DN", "DN", "VSS", "VSS", "nmos", "load")
-    net.mos("XMLP", "DP", "DP", "VSS", "VSS", "nmos", "load")
-    net.section("output mirrors")
-    for index in range(1, 4):
-        net.mos(f"XMN{index}", "MP", "DN", "VSS", "VSS", "nmos", "mirror_n")
-    net.mos("XMP1", "MP", "MP", "VDD", "VDD", "pmos", "mirror_p")
-    net.mos("XMP2", "O2", "MP", "VDD", "VDD", "pmos", "mirror_p")
-    for index in range(1, 4):
-        net.mos(f"XMO{index}", "O2", "DP", "VSS", "VSS", "nmos", "output_n")
-    net.section("output buffer")
+    for index in range(1, plan.tail_units + 1):
+        net.mos(f"XMT{index}", "TAIL", "IBP", "VDD", "VDD", "pmos", "bias")
+    net.section("boost tail, on while DIS is high")
+    for index in range(1, plan.boost_devices + 1):
+        net.mos(f"XMK{index}", "BT", "IBP", "VDD", "VDD", "pmos", "boost")
+    net.mos("XMSW", "TAIL", "DISB", "BT", "VDD", "pmos", "boost_switch")
+    net.mos("XMIN", "DISB", "DIS", "VSS", "VSS", "nmos", "inverter_n")
+    net.mos("XMIP", "DISB", "DIS", "VDD", "VDD", "pmos", "inverter_p")
+    # At rest RAMP lies above VL and DP carries the tail, so DN goes through the second mirror.
+    comparator_core(net, plan, "VDD", "VSS", "DN")
+    net.section("output buffer, two inverters: OUT is high while O2 is high")
     net.mos("XMAN", "NB", "O2", "VSS", "VSS", "nmos", "buffer_n")
     net.mos("XMAP", "NB", "O2", "VDD", "VDD", "pmos", "buffer_p")
     net.mos("XMON", "OUT", "NB", "VSS", "VSS", "nmos", "out_n")
@@ -207,6 +221,6 @@ def pwm800k_osc(kit, sizes, reference_units, cell="pwm800k_osc"):
     net.instance("XCAP", "RAMP VSS", "cap_array")
     net.section("loop")
     net.instance("XHIGH", "RAMP VH IBN R VDD VSS", "comp_high")
-    net.instance("XLOW", "VL RAMP IBP S VDD VSS", "comp_low")
+    net.instance("XLOW", "VL RAMP IBP DIS S VDD VSS", "comp_low")
     net.instance("XLAT", "S R RST CLK CHGB DIS VDD VSS", "rs_latch")
     return net.text()

@@ -87,6 +87,9 @@ def size(options):
         if options.check:
             # The netlists that make lays out and signoff compares, so the check simulates those.
             final = committed
+            differences = tool.sized_differences(refined, committed)
+            if differences:
+                raise tool.CheckError("the comparator sizes are not the tool's: " + "; ".join(differences))
             netlists = options.build / "netlist" / config.name
         else:
             steps.begin("step 5: settle at tt")

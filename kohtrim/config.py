@@ -62,6 +62,7 @@ class Config:
         self.temp = self.number("supply.temp")
 
         self.ramp_load_ff = self.number("load.ramp_ff", low=0, allow_zero=True)
+        self.comparator_load_ff = self.number("load.comparator_ff", low=0, allow_zero=True)
         self.clk_load_ff = self.number("load.clk_ff", low=0, allow_zero=True)
         self.reference_ua = self.number("reference.current_ua", low=0)
         self.amplifier_ua = self.number("reference.amplifier_ua", low=0)
@@ -77,6 +78,8 @@ class Config:
         self.design = {key: self.number(f"design.{key}", low=0) for key in (
             "mirror_gm_id", "pair_gm_id", "load_gm_id", "follower_gm_id", "switch_drop_mv", "dump_drop_v",
             "resistor_width_um", "resistor_segment_um", "tail_resistor_segment_um", "design_vds")}
+
+        self.comparators = self.read_comparators()
 
         self.gmid_width_um = self.number("gmid.width_um", low=0)
         self.gmid_lengths_um = self.numbers("gmid.lengths_um")
@@ -173,6 +176,28 @@ class Config:
         if "tt" not in names:
             raise ConfigError(f"{self.path}: no corner is named tt")
         return corners
+
+    def read_comparators(self):
+        """The offset budget and, for each comparator, its tails, copies and gm/ID targets."""
+        found = {"sigma_mv": self.number("comparators.sigma_mv", low=0),
+                 "margin_pct": self.number("comparators.margin_pct", low=0, allow_zero=True),
+                 "matched_length_um": self.number("comparators.matched_length_um", low=0),
+                 "shares": {name: self.number(f"comparators.shares.{name}", low=0) for name in ("pair", "copy", "second")}}
+        if found["margin_pct"] >= 100:
+            raise ConfigError(f"{self.path}: comparators.margin_pct must lie below 100")
+        if abs(sum(found["shares"].values()) - 1) > 1e-9:
+            raise ConfigError(f"{self.path}: comparators.shares must add up to 1")
+        for cell in ("comp_high", "comp_low"):
+            where = f"comparators.{cell}"
+            entry = {key: self.whole(f"{where}.{key}") for key in ("tail_units", "copy_units")}
+            entry["boost_devices"] = self.whole(f"{where}.boost_devices", allow_zero=True)
+            entry["boost_ua"] = self.number(f"{where}.boost_ua", low=0, allow_zero=True)
+            if (entry["boost_ua"] > 0) != (entry["boost_devices"] > 0):
+                raise ConfigError(f"{self.path}: {where}.boost_ua and {where}.boost_devices must both be zero or both above zero")
+            entry.update({key: self.number(f"{where}.{key}", low=0) for key in (
+                "bias_length_um", "pair_gm_id", "load_gm_id", "second_gm_id")})
+            found[cell] = entry
+        return found
 
     def corner(self, name):
         for corner in self.corners:

@@ -78,7 +78,9 @@ class Group:
 
 def groups(config, op):
     """Every sized group of the cells that the tool designs."""
-    tile = op.capacitance / config.tiles
+    tile = (op.capacitance - (config.ramp_load_ff + config.comparator_load_ff) * 1e-15) / config.tiles
+    if tile <= 0:
+        raise DesignError("the loads on RAMP leave no capacitance for the tiles")
     return [
         Group("vi_ref", "resistor", "rppd", "resistor", 1, resistance=op.resistor),
         Group("vi_ref", "tail_resistor", "rppd", "resistor", 1, current=op.amplifier),
@@ -311,60 +313,3 @@ def refine(config, op, tables, mismatch, kit):
     side = equations.snap(equations.tile_side(tile.capacitance * 1e15, config.area_ff_um2, config.edge_ff_um))
     found[tile.key] = Size(side, side, note=f"{equations.tile_capacitance(side, config.area_ff_um2, config.edge_ff_um):.2f} fF by hand")
     return found
-
-
-# HELD CELLS
-# The comparators and the latch keep their drawn sizes here; their biased groups are analysed at
-# the current that the drawn ratios give at balance, and the logic is not sized by the square law.
-def aspect(size):
-    return size["w"] / (size["l"] * size.get("stack", 1))
-
-
-def held_groups(config, sizes):
-    found = []
-    for cell, bias, tail_count, pmos_input in (("comp_high", config.comp_high_bias_ua, 4, False),
-                                                ("comp_low", config.comp_low_bias_ua, 8, True)):
-        if cell not in sizes:
-            raise DesignError(f"the sizes give no {cell}")
-        group = sizes[cell]
-        try:
-            bias_current = bias * 1e-6
-            tail = bias_current * aspect(group["tail"]) / aspect(group["bias"])
-            total = tail_count * tail
-            side = total / 2
-            input_kind, load_kind = ("pmos", "nmos") if pmos_input else ("nmos", "pmos")
-            found += [
-                Group(cell, "bias", input_kind, "mirror", 1, bias_current),
-                Group(cell, "tail", input_kind, "mirror", tail_count, tail),
-                Group(cell, "pair", input_kind, "pair", 4, total / 4),
-                Group(cell, "load", load_kind, "load", 2, side),
-            ]
-            if pmos_input:
-                copy = side * aspect(group["mirror_n"]) / aspect(group["load"])
-                found += [Group(cell, "mirror_n", "nmos", "mirror", 3, copy),
-                          Group(cell, "mirror_p", "pmos", "mirror", 2, 3 * copy),
-                          Group(cell, "output_n", "nmos", "mirror", 3, side * aspect(group["output_n"]) / aspect(group["load"]))]
-            else:
-                copy = side * aspect(group["mirror_p"]) / aspect(group["load"])
-                found += [Group(cell, "mirror_p", "pmos", "mirror", 1, copy),
-                          Group(cell, "mirror_n", "nmos", "mirror", 2, copy),
-                          Group(cell, "output_p", "pmos", "mirror", 1, side * aspect(group["output_p"]) / aspect(group["load"]))]
-        except KeyError as error:
-            raise DesignError(f"the sizes give no {cell}.{error.args[0]}") from None
-    return found
-
-
-def held_overdrive(group, sizes, parameters, kit):
-    """The overdrive by the square law of a held group at its current."""
-    model = kit.nmos if group.kind == "nmos" else kit.pmos
-    ratio = aspect(sizes[group.cell][group.name])
-    return ratio, math.sqrt(2 * group.current / (parameters[model].k_prime * ratio))
-
-
-def held_gm_id(group, sizes, table):
-    """gm/ID of a held group from the tables, at the table length nearest to its own."""
-    size = sizes[group.cell][group.name]
-    length = min(table.lengths, key=lambda value: abs(math.log(value / size["l"])))
-    vds = 1.0
-    vgs = table.vgs_at_density(length, group.current / size["w"] * size["l"] / length, vds)
-    return table.at(length, vgs, vds)[1], length

@@ -44,18 +44,21 @@ class Kit:
         ]
 
     def mismatch(self, folder=None):
-        """Pelgrom coefficients of each MOS type: threshold in mV um and current factor in % um."""
+        """Mismatch coefficients of each MOS type from the kit's mismatch library."""
         path = (folder or self.model_folder()) / self.mismatch_library
         text = path.read_text()
         coefficients = {}
         for model, prefix in ((self.nmos, "sg13g2_hv_nmos"), (self.pmos, "sg13g2_hv_pmos")):
             values = {}
-            for name in ("delvto", "factuo"):
+            for name in ("delvto", "factuo", "dw", "dl"):
                 match = re.search(rf"^\s*\.param\s+{prefix}_{name}_mm\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
                 if not match:
                     raise KitError(f"{path} gives no {prefix}_{name}_mm")
                 values[name] = float(match.group(1))
-            coefficients[model] = {"avt_mv_um": values["delvto"] * 1e3, "abeta_pct_um": values["factuo"] * 100}
+            # Threshold in mV um and current factor in % um against the gate area; width and length
+            # spread of each device in um, not scaled by its size.
+            coefficients[model] = {"avt_mv_um": values["delvto"] * 1e3, "abeta_pct_um": values["factuo"] * 100,
+                                   "dw_um": values["dw"] * 1e6, "dl_um": values["dl"] * 1e6}
         return coefficients
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import design
+from . import comparators, design
 from .equations import DesignError
 
 FIGURES = (
@@ -72,19 +72,19 @@ def predict(config, op, sizes, tables, passives):
     i2 = master_current * op.sink_units * sink["w"] / (design.MASTER_UNITS * unit["w"])
     i2 *= 1 + lambda_n * (middle - im_vgs)
 
-    capacitance = config.tiles * passives.tile_farad + config.ramp_load_ff * 1e-15
+    capacitance = config.tiles * passives.tile_farad + (config.ramp_load_ff + config.comparator_load_ff) * 1e-15
     rise = capacitance * op.swing / i1
     fall = capacitance * op.swing / i2
 
     pair = sizes["vi_ref"]["pair"]
     tail_vgs = pmos.vgs_at_density(pair["l"], config.amplifier_ua * 0.5e-6 / pair["w"], 1.0)
     amplifier = (config.vdd - config.vl - tail_vgs) / passives.resistances[1]
-    comparators = sum(group.current * group.count for group in design.held_groups(config, sizes)
-                      if group.name in ("bias", "tail"))
-    comparators += sum(group.current * group.count for group in design.held_groups(config, sizes)
-                       if group.cell == "comp_high" and group.name == "mirror_p")
+    plans = comparators.plans(config)
+    resting = sum(comparators.resting_current(plan) for plan in plans)
+    # The boost tail of comp_low flows from the VH crossing to the VL crossing, the fall time.
+    boost = sum(plan.boost for plan in plans) * fall / (rise + fall)
     duty = rise / (rise + fall)
-    supply = reference + amplifier + master_current + leg + (i1 + i2) * duty + comparators
+    supply = reference + amplifier + master_current + leg + (i1 + i2) * duty + resting + boost
     return {"i1_ua": i1 * 1e6, "i2_ua": i2 * 1e6, "charge_us": rise * 1e6, "discharge_us": fall * 1e6,
             "supply_ua": supply * 1e6}
 

@@ -3,7 +3,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, design, gmid, oscillator, passives, prediction, settle
+from . import cells, comparators, design, gmid, oscillator, passives, prediction, settle
 from .equations import DesignError
 from .spice import SimulationError, run_batch
 
@@ -70,10 +70,9 @@ def square_law(config, op, steps, sizes):
         proposal = design.square_law(config, op, group, parameters, kit)
         proposals[group.key] = proposal
         rows.append((group.key, group.count, f"{group.current * 1e6:.3f}", f"{proposal.ratio:.3f}", proposal.note))
-    for group in design.held_groups(config, sizes):
-        ratio, overdrive = design.held_overdrive(group, sizes, parameters, kit)
-        rows.append((group.key, group.count, f"{group.current * 1e6:.3f}", f"{ratio:.3f}",
-                     f"held, Vov {overdrive * 1e3:.0f} mV by the square law"))
+    for plan in comparators.plans(config):
+        for group in comparators.groups(plan):
+            rows.append((group.key, group.count, f"{group.current * 1e6:.3f}", "-", "from the offset budget in step 4"))
     print(table(("group", "devices", "I each (uA)", "W/L", "basis"), rows))
     return parameters, proposals
 
@@ -126,11 +125,19 @@ def refine(config, op, found, proposals, committed):
         stack = f" x{size.stack}" if size.stack > 1 else ""
         shape = f"{size.w:g}/{size.l:g}{stack}" + (f" b={size.bends}" if group.kind == "rppd" else "")
         rows.append((group.key, first_text, shape, size.note))
-    for group in design.held_groups(config, committed):
-        model = kit.nmos if group.kind == "nmos" else kit.pmos
-        gm_id, length = design.held_gm_id(group, committed, tables_tt[model])
-        size = committed[group.cell][group.name]
-        rows.append((group.key, "-", f"{size['w']:g}/{size['l']:g}", f"held, gm/ID {gm_id:.1f} (table at l={length:g} um)"))
+    sigma = config.comparators["sigma_mv"] * (1 - config.comparators["margin_pct"] / 100) * 1e-3
+    mismatch = kit.mismatch()
+    for plan in comparators.plans(config):
+        found = comparators.size(plan, sigma, config.comparators["shares"], tables_tt, mismatch, kit,
+                                 config.design["design_vds"], config.design["mirror_gm_id"],
+                                 config.comparators["matched_length_um"])
+        for name, size in found.items():
+            refined[f"{plan.cell}.{name}"] = size
+            stack = f" x{size.stack}" if size.stack > 1 else ""
+            rows.append((f"{plan.cell}.{name}", "-", f"{size.w:g}/{size.l:g}{stack}", size.note))
+        drawn = {plan.cell: {name: size.as_table("nmos") for name, size in found.items()}}
+        hand = comparators.offset(plan, drawn, mismatch, kit) * 1e3
+        rows.append((f"{plan.cell} offset", "-", f"sigma {hand:.2f} mV by hand", f"sized for {sigma * 1e3:.2f} mV"))
     print(table(("group", "square law W/L (um)", "from the tables (um)", "basis"), rows))
     return refined
 
@@ -142,9 +149,26 @@ def compose(config, op, refined, committed):
         for name, group in groups.items():
             if group.get("held"):
                 composed.setdefault(cell, {})[name] = dict(group)
-    for group in design.groups(config, op):
-        composed.setdefault(group.cell, {})[group.name] = refined[group.key].as_table(group.kind)
+    kinds = {group.key: group.kind for group in design.groups(config, op)}
+    for key, size in refined.items():
+        cell, name = key.split(".", 1)
+        composed.setdefault(cell, {})[name] = size.as_table(kinds.get(key, "nmos"))
     return composed
+
+
+def sized_differences(refined, committed):
+    """Groups that the tool sizes without a settle (the comparators) whose committed size is not the tool's."""
+    found = []
+    for plan_cell in comparators.CELLS:
+        for key, size in refined.items():
+            cell, name = key.split(".", 1)
+            if cell != plan_cell:
+                continue
+            wanted = size.as_table("nmos")
+            have = committed.get(cell, {}).get(name)
+            if have is None or {field: have.get(field) for field in wanted} != wanted:
+                found.append(f"{key} is {have} in the sizes file, the tool gives {wanted}")
+    return found
 
 
 # STEP 6
@@ -160,9 +184,10 @@ def top_cell(config):
 
 def netlist_texts(config, op, sizes):
     kit = config.kit
+    plans = {plan.cell: plan for plan in comparators.plans(config)}
     texts = {
-        "comp_high": cells.comp_high(kit, sizes),
-        "comp_low": cells.comp_low(kit, sizes),
+        "comp_high": cells.comp_high(kit, sizes, plans["comp_high"]),
+        "comp_low": cells.comp_low(kit, sizes, plans["comp_low"]),
         "rs_latch": cells.rs_latch(kit, sizes),
         "ramp_core": cells.ramp_core(kit, sizes, op.sink_units, design.MASTER_UNITS, design.LEG_UNITS, design.PMOS_UNITS),
         "cap_array": cells.cap_array(kit, sizes, config.tiles),
@@ -299,7 +324,7 @@ def branch_rows(config, figures):
         budget = config.supply_budget[name]
         rows.append((name, value, budget, value <= budget * margin, ""))
     held = sum(config.supply_budget[name] for name in ("comp_low", "comp_high", "latch"))
-    rows.append(("comp_low + comp_high + latch", rest, held, rest <= held * margin, "held cells"))
+    rows.append(("comp_low + comp_high + latch", rest, held, rest <= held * margin, ""))
     return rows
 
 

@@ -55,7 +55,7 @@ def test_comp_high_delay_is_offset_over_slope_plus_latch(tmp_path, latch_tt):
 # SUPPLY INCLUDES THE BIAS INPUT
 def test_comp_low_supply_counts_load_and_bias(tmp_path):
     figures = run_deck(BENCHES / "comp_low.sp", [CASES / "ideal_comp_low.spice", NETLIST / "rs_latch.spice"], tmp_path)
-    assert figures["supply_ua"] == pytest.approx(5 + 1, abs=0.05)
+    assert figures["supply_ua"] == pytest.approx(5 + 0.5, abs=0.05)
 
 
 def test_comp_high_supply_counts_load_and_bias(tmp_path):
@@ -63,9 +63,7 @@ def test_comp_high_supply_counts_load_and_bias(tmp_path):
     assert figures["supply_ua"] == pytest.approx(5 + 0.25, abs=0.05)
 
 
-# LISTED MISS
-@pytest.mark.xfail(strict=True, reason="comp_low draws about 15 uA against its 6 uA share of the supply budget "
-                                       "until it is resized with the boost tail")
+# SUPPLY BUDGET
 def test_comp_low_supply_within_its_budget(tmp_path):
     budget = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())["budget"]["supply_ua"]["comp_low"]
     figures = run_deck(BENCHES / "comp_low.sp", [NETLIST / "comp_low.spice", NETLIST / "rs_latch.spice"], tmp_path)

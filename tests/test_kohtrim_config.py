@@ -126,3 +126,36 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ConfigError, match="missing"):
         config_file.load(tmp_path / "none.toml")
+
+
+# COMPARATORS
+def test_boost_without_devices_is_refused():
+    def change(values):
+        values["comparators"]["comp_low"]["boost_devices"] = 0
+    with pytest.raises(ConfigError, match="boost_ua and comparators.comp_low.boost_devices"):
+        load_with(change)
+
+
+def test_devices_without_boost_are_refused():
+    def change(values):
+        values["comparators"]["comp_high"]["boost_devices"] = 2
+    with pytest.raises(ConfigError, match="both be zero"):
+        load_with(change)
+
+
+@pytest.mark.parametrize("pair, ok", [(0.5, True), (0.51, False), (0.49, False)])
+def test_offset_shares_add_up_to_one(pair, ok):
+    def change(values):
+        values["comparators"]["shares"]["pair"] = pair
+    if ok:
+        assert load_with(change).comparators["shares"]["pair"] == pair
+    else:
+        with pytest.raises(ConfigError, match="add up to 1"):
+            load_with(change)
+
+
+def test_missing_comparator_key_is_named():
+    def change(values):
+        del values["comparators"]["comp_low"]["pair_gm_id"]
+    with pytest.raises(ConfigError, match="comparators.comp_low.pair_gm_id"):
+        load_with(change)

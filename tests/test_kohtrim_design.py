@@ -101,8 +101,10 @@ def test_command_on_an_unknown_kit_fails(tmp_path):
 # KIT COEFFICIENTS
 def test_pelgrom_coefficients_of_the_kit():
     coefficients = KIT.mismatch()
-    assert coefficients[KIT.nmos] == {"avt_mv_um": pytest.approx(7.0), "abeta_pct_um": pytest.approx(0.5)}
-    assert coefficients[KIT.pmos] == {"avt_mv_um": pytest.approx(4.5), "abeta_pct_um": pytest.approx(0.4)}
+    assert coefficients[KIT.nmos] == {"avt_mv_um": pytest.approx(7.0), "abeta_pct_um": pytest.approx(0.5),
+                                      "dw_um": pytest.approx(0.003), "dl_um": pytest.approx(0.003)}
+    assert coefficients[KIT.pmos] == {"avt_mv_um": pytest.approx(4.5), "abeta_pct_um": pytest.approx(0.4),
+                                      "dw_um": pytest.approx(0.003), "dl_um": pytest.approx(0.003)}
 
 
 def test_mismatch_file_without_a_coefficient_fails(tmp_path):

@@ -78,3 +78,21 @@ def test_widths_on_the_grid_with_fingers():
     size = design.mos_size(11.421, 2.0)
     assert (size.w, size.ng) == (11.42, 2)
     assert design.mos_size(9.999, 1.0).ng == 1
+
+
+# COMPARATOR SIZES AGAINST THE TOOL
+def test_committed_comparator_sizes_that_equal_the_tool_pass(committed):
+    refined = {"comp_low.pair": design.Size(**{key: committed["comp_low"]["pair"][key] for key in ("w", "l", "ng", "stack")})}
+    assert tool.sized_differences(refined, committed) == []
+
+
+def test_committed_comparator_size_off_the_tool_is_named(committed):
+    pair = committed["comp_low"]["pair"]
+    refined = {"comp_low.pair": design.Size(pair["w"] + 0.005, pair["l"], pair["ng"], pair["stack"])}
+    [difference] = tool.sized_differences(refined, committed)
+    assert difference.startswith("comp_low.pair")
+
+
+def test_comparator_group_missing_from_the_sizes_is_named(committed):
+    refined = {"comp_low.spare": design.Size(1.0, 1.0)}
+    assert tool.sized_differences(refined, committed)[0].startswith("comp_low.spare is None")

@@ -1,0 +1,203 @@
+"""Sizes of the two comparators from their offset budget.
+
+Both comparators are a differential pair into diode loads whose currents are copied, side by side,
+onto one output node: the DN side through a copy, a second mirror of the other type and back, the DP
+side through a copy straight onto the node.  The output flips where the two copies are equal, so the
+input-referred offset is
+
+    sigma^2 = sigma_pair^2 + (delta_dn^2 + delta_dp^2 + delta_second^2) / (gm/ID of the pair)^2
+
+where each delta is the ratio error of one mirror (load to its copies, or the second mirror) by the
+Pelgrom law.  The loads' mismatch against each other does not count: each load only converts its
+own side's current for its own copies.  The budget is split into shares of the variance, and each
+group gets the least gate area that holds its share; the gm/ID tables then give the shortest length
+that carries the group's current at its gm/ID with that area.
+"""
+import math
+from dataclasses import dataclass
+
+from . import equations
+from .design import Group, mos_size
+from .equations import DesignError
+
+CELLS = ("comp_high", "comp_low")
+SHARES = ("pair", "copy", "second")
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What the configuration asks of one comparator."""
+    cell: str
+    input_kind: str     # nmos for comp_high, pmos for comp_low
+    bias: float         # A into the bias diode
+    tail_units: int     # standing tail units, each a copy of the bias diode
+    boost: float        # A of the switched boost tail, 0 where there is none
+    boost_devices: int
+    copy_units: int     # copies of each load onto the output node
+    bias_length: float  # um
+    pair_gm_id: float
+    load_gm_id: float
+    second_gm_id: float
+
+    @property
+    def load_kind(self):
+        return "pmos" if self.input_kind == "nmos" else "nmos"
+
+    @property
+    def standing(self):
+        return self.bias * self.tail_units
+
+    @property
+    def side(self):
+        """Current of each side of the pair at balance with every tail on."""
+        return (self.standing + self.boost) / 2
+
+
+def groups(plan):
+    """The biased groups of a comparator at balance with every tail on, for the tables of the tool."""
+    found = [Group(plan.cell, "bias", plan.input_kind, "mirror", 1 + plan.tail_units, plan.bias),
+             Group(plan.cell, "pair", plan.input_kind, "pair", 4, plan.side / 2),
+             Group(plan.cell, "load", plan.load_kind, "load", 2 + 2 * plan.copy_units, plan.side),
+             Group(plan.cell, "second", plan.input_kind, "mirror", 2, plan.copy_units * plan.side)]
+    if plan.boost > 0:
+        found.insert(1, Group(plan.cell, "boost", plan.input_kind, "mirror", plan.boost_devices, plan.boost / plan.boost_devices))
+    return found
+
+
+def resting_current(plan):
+    """Supply of a comparator at rest: its bias diode and standing tail.  The side that carries the
+    tail at rest is copied straight onto O2, whose other side is off, so no copy draws current."""
+    return plan.bias + plan.standing
+
+
+def plans(config):
+    found = []
+    for cell, input_kind, bias in (("comp_high", "nmos", config.comp_high_bias_ua), ("comp_low", "pmos", config.comp_low_bias_ua)):
+        entry = config.comparators[cell]
+        found.append(Plan(cell, input_kind, bias * 1e-6, entry["tail_units"], entry["boost_ua"] * 1e-6, entry["boost_devices"],
+                          entry["copy_units"], entry["bias_length_um"], entry["pair_gm_id"], entry["load_gm_id"],
+                          entry["second_gm_id"]))
+    return found
+
+
+# THE PELGROM RULE
+def copy_area(sigma, gm_id, avt, abeta, copies):
+    """Gate area of the input device of a mirror whose ratio error is sigma (a fraction).
+
+    The output is `copies` devices of the input's size.  The ratio error of one stage is
+    sqrt((gm/ID AVT)^2 + Abeta^2) sqrt(1/A + 1/(copies A)); avt in V um, abeta a fraction um.
+    """
+    if sigma <= 0 or copies < 1:
+        raise DesignError("a mirror needs a positive ratio error and at least one copy")
+    return ((gm_id * avt) ** 2 + abeta ** 2) * (1 + 1 / copies) / sigma ** 2
+
+
+def pair_sigma(area, avt):
+    """Offset sigma (V) of a pair whose sides have this gate area (um2) each."""
+    return avt * math.sqrt(2 / area)
+
+
+def mirror_areas(plan, rest, shares, mismatch, kit):
+    """Least gate areas (um2) of a load unit and of a second-mirror device for the offset variance
+    that the pair leaves, rest (V2), split between them by their shares."""
+    if rest <= 0:
+        raise DesignError(f"{plan.cell}: the pair alone uses the whole offset budget")
+    if any(shares[name] <= 0 for name in SHARES) or abs(sum(shares[name] for name in SHARES) - 1) > 1e-9:
+        raise DesignError(f"{plan.cell}: the offset shares must be positive and add up to 1")
+    model_in = kit.nmos if plan.input_kind == "nmos" else kit.pmos
+    model_load = kit.nmos if plan.load_kind == "nmos" else kit.pmos
+    mirrors = shares["copy"] + shares["second"]
+    # An offset dV at the input moves each side by gm/ID dV of its current, so a ratio error of
+    # delta stands for delta / (gm/ID) of offset.  The two load copies take the copy share between them.
+    copy = math.sqrt(rest * shares["copy"] / mirrors / 2) * plan.pair_gm_id
+    second = math.sqrt(rest * shares["second"] / mirrors) * plan.pair_gm_id
+    return {"load": copy_area(copy, plan.load_gm_id, mismatch[model_load]["avt_mv_um"] * 1e-3,
+                              mismatch[model_load]["abeta_pct_um"] / 100, plan.copy_units),
+            "second": copy_area(second, plan.second_gm_id, mismatch[model_in]["avt_mv_um"] * 1e-3,
+                                mismatch[model_in]["abeta_pct_um"] / 100, 1)}
+
+
+def mismatch_area(size):
+    """Gate area (um2) that the kit's mismatch model sees in one device.
+
+    Forty Monte Carlo samples of comp_low with a three-finger pair gave 1.7 times the offset of
+    the whole-area law, about sqrt(3), while single-finger pairs matched it; so a device of ng
+    fingers counts as the area of one finger here.
+    """
+    return size["w"] * size["l"] * size.get("stack", 1) / size.get("ng", 1)
+
+
+def offset(plan, sizes, mismatch, kit):
+    """Input-referred sigma (V) of the offset that the sizes give, by the same law, with the kit's
+    length and width spread (dl, dw) of each device added."""
+    model_in = kit.nmos if plan.input_kind == "nmos" else kit.pmos
+    model_load = kit.nmos if plan.load_kind == "nmos" else kit.pmos
+    group = lambda name: sizes[plan.cell][name]
+
+    def ratio(model, gm_id, name, copies):
+        coefficients = mismatch[model]
+        size = group(name)
+        per_area = (gm_id * coefficients["avt_mv_um"] * 1e-3) ** 2 + (coefficients["abeta_pct_um"] / 100) ** 2
+        geometry = (coefficients.get("dl_um", 0) / (size["l"] * size.get("stack", 1))) ** 2 + \
+            (coefficients.get("dw_um", 0) / size["w"]) ** 2
+        return math.sqrt((per_area / mismatch_area(size) + geometry) * (1 + 1 / copies))
+
+    # Two devices a side: the threshold spread of a side falls by sqrt(2), and its current spread
+    # from dl and dw as well; the latter refers to the input through the pair's gm/ID.
+    pair = group("pair")
+    pair_vt = pair_sigma(2 * mismatch_area(pair), mismatch[model_in]["avt_mv_um"] * 1e-3)
+    pair_geometry = math.sqrt((mismatch[model_in].get("dl_um", 0) / pair["l"]) ** 2 +
+                              (mismatch[model_in].get("dw_um", 0) / pair["w"]) ** 2) / plan.pair_gm_id
+    copy = ratio(model_load, plan.load_gm_id, "load", plan.copy_units)
+    second = ratio(model_in, plan.second_gm_id, "second", 1)
+    return math.sqrt(pair_vt ** 2 + pair_geometry ** 2 + (2 * copy ** 2 + second ** 2) / plan.pair_gm_id ** 2)
+
+
+def shortest(table, gm_id, vds, current, area, least):
+    """(length, width) of the shortest table length at which the device at this gm/ID has the area."""
+    for length in table.lengths:
+        if length < least:
+            continue
+        vgs = table.vgs_at_gm_id(length, gm_id, vds)
+        width = current / table.at(length, vgs, vds)[0]
+        if width * length >= area:
+            return length, width
+    raise DesignError(f"no length of {table.name} reaches {area:.2f} um2 at gm/ID {gm_id:g}")
+
+
+def size(plan, sigma, shares, tables, mismatch, kit, vds, mirror_gm_id, matched_length):
+    """Sizes of the biased groups of one comparator; the logic keeps its drawn sizes.
+
+    The pair is sized first, for its share of the variance; at its gm/ID it may carry more area
+    than its share asks, and the variance that it leaves goes to the mirrors by their shares.
+    """
+    if sigma <= 0:
+        raise DesignError(f"{plan.cell}: the offset target must be positive")
+    model_in = kit.nmos if plan.input_kind == "nmos" else kit.pmos
+    model_load = kit.nmos if plan.load_kind == "nmos" else kit.pmos
+    avt_in = mismatch[model_in]["avt_mv_um"] * 1e-3
+    pair_area = equations.pair_area(sigma * math.sqrt(shares["pair"]), avt_in)
+    found = {}
+    # Each side of the pair is two devices, interleaved in the layout.
+    length, width = shortest(tables[model_in], plan.pair_gm_id, vds, plan.side / 2, pair_area / 2,
+                             max(kit.least_length_um[model_in], matched_length))
+    found["pair"] = mos_size(width, length, note=f"gm/ID {plan.pair_gm_id:g}, {pair_area:.2f} um2 a side asked")
+    drawn = 2 * mismatch_area(found["pair"].as_table("nmos"))
+    need = mirror_areas(plan, sigma ** 2 - pair_sigma(drawn, avt_in) ** 2, shares, mismatch, kit)
+    length, width = shortest(tables[model_load], plan.load_gm_id, vds, plan.side, need["load"],
+                             max(kit.least_length_um[model_load], matched_length))
+    found["load"] = mos_size(width, length, note=f"gm/ID {plan.load_gm_id:g}, {need['load']:.2f} um2, {plan.copy_units} copies")
+    length, width = shortest(tables[model_in], plan.second_gm_id, vds, plan.copy_units * plan.side, need["second"],
+                             max(kit.least_length_um[model_in], matched_length))
+    found["second"] = mos_size(width, length, note=f"gm/ID {plan.second_gm_id:g}, {need['second']:.2f} um2")
+    # The bias diode and the standing tail units only set currents: one size at the bias length and
+    # the mirror gm/ID, of the input's type.
+    table = tables[model_in]
+    vgs = table.vgs_at_gm_id(plan.bias_length, mirror_gm_id, vds)
+    bias_width = plan.bias / table.at(plan.bias_length, vgs, vds)[0]
+    found["bias"] = mos_size(bias_width, plan.bias_length, note=f"gm/ID {mirror_gm_id:g} at {plan.bias * 1e6:g} uA")
+    if plan.boost > 0:
+        each = plan.boost / plan.boost_devices
+        found["boost"] = mos_size(bias_width * each / plan.bias, plan.bias_length,
+                                  note=f"{plan.boost_devices} devices of {each * 1e6:g} uA")
+    return found

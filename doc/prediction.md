@@ -12,13 +12,13 @@ currents of the comparators, and leaves out the switching current of the latch a
 
 | figure | tt predicted | ff_bcs predicted | ss_wcs predicted | tt simulated | ff_bcs simulated | ss_wcs simulated | tt error % | ff_bcs error % | ss_wcs error % |
 |---|---|---|---|---|---|---|---|---|---|
-| I1 (uA) | 2.113 | 2.350 | 1.919 | 2.116 | 2.353 | 1.922 | -0.1 | -0.1 | -0.1 |
-| I2 (uA) | 25.864 | 28.748 | 23.504 | 24.593 | 27.284 | 22.406 | +5.2 | +5.4 | +4.9 |
-| rise time (us) | 1.116 | 0.907 | 1.346 | 1.150 | 0.938 | 1.384 | -3.0 | -3.4 | -2.7 |
-| fall time (us) | 0.091 | 0.074 | 0.110 | 0.100 | 0.082 | 0.120 | -8.8 | -9.4 | -8.2 |
-| supply (uA) | 51.850 | 56.321 | 48.191 | 60.867 | 68.424 | 54.758 | -14.8 | -17.7 | -12.0 |
+| I1 (uA) | 2.075 | 2.307 | 1.884 | 2.078 | 2.310 | 1.887 | -0.1 | -0.1 | -0.1 |
+| I2 (uA) | 26.367 | 29.308 | 23.962 | 25.053 | 27.797 | 22.824 | +5.2 | +5.4 | +5.0 |
+| rise time (us) | 1.109 | 0.908 | 1.329 | 1.150 | 0.947 | 1.373 | -3.6 | -4.0 | -3.2 |
+| fall time (us) | 0.087 | 0.072 | 0.104 | 0.100 | 0.083 | 0.119 | -12.7 | -13.3 | -12.0 |
+| supply (uA) | 47.414 | 51.920 | 43.727 | 51.492 | 57.754 | 46.433 | -7.9 | -10.1 | -5.8 |
 
-The largest error is -17.7% (supply (uA) at ff_bcs).
+The largest error is -13.3% (fall time (us) at ff_bcs).
 
-At tt the simulated period is 1.2504 us, the ramp runs from 0.557 V to 1.750 V,
+At tt the simulated period is 1.2504 us, the ramp runs from 0.530 V to 1.759 V,
 and 2 whole cycles were averaged.
