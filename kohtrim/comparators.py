@@ -1,17 +1,9 @@
-"""Sizes of the two comparators from their offset budget.
+"""Comparator sizes from the offset budget.
 
-Both comparators are a differential pair into diode loads whose currents are copied, side by side,
-onto one output node: the DN side through a copy, a second mirror of the other type and back, the DP
-side through a copy straight onto the node.  The output flips where the two copies are equal, so the
-input-referred offset is
-
-    sigma^2 = sigma_pair^2 + (delta_dn^2 + delta_dp^2 + delta_second^2) / (gm/ID of the pair)^2
-
-where each delta is the ratio error of one mirror (load to its copies, or the second mirror) by the
-Pelgrom law.  The loads' mismatch against each other does not count: each load only converts its
-own side's current for its own copies.  The budget is split into shares of the variance, and each
-group gets the least gate area that holds its share; the gm/ID tables then give the shortest length
-that carries the group's current at its gm/ID with that area.
+One side of the pair reaches O2 through a copy of its load, the other through a copy and the second
+mirror, and O2 flips where the two are equal.  So the offset is the pair's threshold spread plus the
+ratio errors of the two load copies and the second mirror over the pair's gm/ID; the loads are never
+compared with each other.
 """
 import math
 from dataclasses import dataclass
@@ -118,18 +110,18 @@ def mirror_areas(plan, rest, shares, mismatch, kit):
 
 
 def mismatch_area(size):
-    """Gate area (um2) that the kit's mismatch model sees in one device.
-
-    Forty Monte Carlo samples of comp_low with a three-finger pair gave 1.7 times the offset of
-    the whole-area law, about sqrt(3), while single-finger pairs matched it; so a device of ng
-    fingers counts as the area of one finger here.
-    """
-    return size["w"] * size["l"] * size.get("stack", 1) / size.get("ng", 1)
+    """Gate area (um2) of one device, all its fingers and stacked parts together."""
+    return size["w"] * size["l"] * size.get("stack", 1)
 
 
 def offset(plan, sizes, mismatch, kit):
     """Input-referred sigma (V) of the offset that the sizes give, by the same law, with the kit's
-    length and width spread (dl, dw) of each device added."""
+    length and width spread (dl, dw) of each device added as a current error.
+
+    At 0.5 um the length spread also moves the threshold: operating points of 150 single PMOS devices
+    of 7.42/0.5 um gave 2.97 mV against 2.34 mV by the area law, and of 11.13/1 um 1.41 mV against
+    1.35 mV.  This sum leaves that out, so the matched devices are kept at matched_length_um or more.
+    """
     model_in = kit.nmos if plan.input_kind == "nmos" else kit.pmos
     model_load = kit.nmos if plan.load_kind == "nmos" else kit.pmos
     group = lambda name: sizes[plan.cell][name]
