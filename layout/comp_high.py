@@ -2,23 +2,24 @@ import comparator
 
 FLOORPLAN = comparator.Floorplan(
     name="comp_high",
+    # Five rows of long tail units, the bias diode in the middle one; a rail between each two.
     bottom=[
-        [[None, "XMT1", "XMT2", "XMB0", "XMT3", "XMT4", None]],
-        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMN1", "XMN2"], ["XMAN"], ["XMON"]],
+        [[None, "XMT1", "XMT2", "XMT3", None]],
+        [[None, "XMT4", "XMT5", "XMT6", None]],
+        [[None, "XMT7", "XMB0", "XMT8", None]],
+        [[None, "XMT9", "XMT10", "XMT11", None]],
+        [[None, "XMT12", "XMT13", "XMT14", None]],
+        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMS1", "XMS2", None], ["XMAN"], ["XMBN"],
+         ["XMON"]],
     ],
     top=[
-        [[None, "XMLN", "XMP1", "XMAP", "XMLP", "XMO1", None], ["XMOP"]],
+        [[None, "XMC1", "XMLP", "XMC2", "XMC3", "XMO1", "XMO2", "XMLN", "XMO3", None], ["XMAP"], ["XMBP"], ["XMOP"]],
     ],
     bias="IBN",
     inputs=("INP", "INN"),
     outputs=("OUT",),
-    fast=("DN", "DP", "MN", "O2", "NB"),
-    # The drain of XMO1 above the gate of XMAN, so that O2 crosses the channel in one straight line.
-    offset=2.535,
-    # OUT then crosses between O2 and NB, whose coupling XMAN multiplies.
-    flipped=("XMON", "XMOP"),
-    ties=(("XMN2", "XMAN"),),
-    jumpers=(("XMAN", "XMON"),),
+    fast=("DN", "DP", "MID", "O2", "NA", "NB"),
+    offset=8,
 )
 
 if __name__ == "__main__":

@@ -3,17 +3,18 @@ import comparator
 FLOORPLAN = comparator.Floorplan(
     name="comp_low",
     bottom=[
-        [[None, "XMN1", "XMN2", "XMLN", "XMN3", "XMO1", "XMLP", "XMO2", "XMO3", None], ["XMAN"], ["XMON"]],
+        [["XMIN"], [None, "XMC1", "XMLN", "XMC2", "XMO1", "XMLP", "XMO2", None], ["XMAN"], ["XMON"]],
     ],
     top=[
-        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None, "XMP1", "XMP2", None], ["XMAP"], ["XMOP"]],
-        [[None, "XMT1", "XMT2", "XMT3", "XMT4", "XMB0", "XMT5", "XMT6", "XMT7", "XMT8", None]],
+        [["XMSW"], ["XMIP"], [None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMS1", "XMS2", None],
+         ["XMAP"], ["XMOP"]],
+        [[None, "XMK1", "XMK2", "XMB0", "XMK3", "XMT1", "XMK4", "XMK5", None]],
     ],
     bias="IBP",
-    inputs=("INP", "INN"),
+    inputs=("INP", "INN", "DIS"),
     outputs=("OUT",),
-    fast=("DN", "DP", "MP", "O2", "NB"),
-    offset=-1.0,
+    fast=("DN", "DP", "MID", "O2", "NB"),
+    offset=-6,
 )
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ import kit
 from netlist import NetlistError, read_subcircuit
 
 SUPPLIES = ("VDD", "VSS")
-LOCAL = "TAIL"
+# Nets that stay inside one ring, on tracks beside the row nearest the channel; the first lies nearest that row.
+LOCALS = ("TAIL", "BT")
 
 # SPACING IN UM
 UNIT_GAP = 0.21
@@ -33,12 +34,14 @@ GATE_REACH = 1.2
 class Floorplan:
     """Rows of the bottom ring from its rail to the channel, and of the top ring from the channel to its rail.
 
-    A row is a list of groups, a group a list of device names with None for a dummy. A ring of two rows
-    holds the TAIL track and a rail between them. offset moves the top ring along x against the bottom one.
-    flipped devices are drawn mirrored left to right. A tie is a pair of neighbours in a row whose first
-    device's drain runs on Metal1 along the gate pads into the gate of the second, in place of a drop. A
-    jumper joins such a pair on Metal2 that loops away from the channel, which keeps the net off the first
-    device's own gate pad."""
+    A row is a list of groups, a group a list of device names with None for a dummy. Only the row next to the
+    channel reaches it. Every row has a rail on its side away from the channel: the ring's own for the
+    outermost row, a supply track for the others. The supply track of the row next to the channel lies beside
+    the tracks of the ring's local nets, which the drops of further rows reach across the rows between.
+    offset moves the top ring along x against the bottom one. flipped devices are drawn mirrored left to
+    right. A tie is a pair of neighbours in a row whose first device's drain runs on Metal1 along the gate
+    pads into the gate of the second, in place of a drop. A jumper joins such a pair on Metal2 that loops
+    away from the channel, which keeps the net off the first device's own gate pad."""
 
     name: str
     bottom: list
@@ -64,6 +67,7 @@ class Unit:
 class Row:
     units: list
     facing: str
+    inner: bool = True
     placed: list = field(default_factory=list)
     rail: tuple = None
 
@@ -174,7 +178,8 @@ class Comparator:
         self.jumps = []
         self.paired = set()
         self.gate_points = {}
-        self.bias_bar = None
+        self.bias_bars = []
+        self.jumper_metal = []
 
     def units(self, row):
         found = []
@@ -191,6 +196,10 @@ class Comparator:
 
     def row_width(self, row_units):
         return sum(active_size(self.cell.library, unit.cell_name)[0] + UNIT_GAP for unit in row_units) - UNIT_GAP
+
+    def ring_nets(self, rows):
+        return {net for row in rows for group in row for name in group if name
+                for net in self.circuit.device(name).terminals.values()}
 
     # ROWS
     def place_row(self, row, left, low):
@@ -215,28 +224,39 @@ class Comparator:
                 self.cell.gate_contact(placed, row.facing)
         return draw.snap(low + height + PAD_REACH)
 
-    def ring(self, pcell, rows, facing, low, centre):
-        """The rows of one ring built upward from y = low, with the local tracks between two rows."""
+    def ring(self, pcell, rows, facing, low, centre, local_nets):
+        """The rows of one ring built upward from y = low, with the local tracks and a rail between the row
+        nearest the channel and the next, and a rail alone between any two further rows."""
         supply = "VSS" if pcell == "ptap1" else "VDD"
-        built = [Row(self.units(row), facing) for row in rows]
-        local = None
+        inner = len(rows) - 1 if facing == "up" else 0
+        built = [Row(self.units(row), facing, index == inner) for index, row in enumerate(rows)]
+        # Free tracks keep the local nets off the bias bar and the rail, their largest couplings.
+        if not local_nets:
+            tracks = [supply]
+        elif facing == "up":
+            tracks = [(), *reversed(local_nets), (), supply]
+        else:
+            tracks = [supply, (), *local_nets, ()]
+        local, gaps = None, []
         for index, row in enumerate(built):
             low = self.place_row(row, draw.snap(centre - self.row_width(row.units) / 2), low)
-            if index == 0 and len(built) == 2:
-                # Free tracks keep TAIL off the bias bar and the rail, its largest couplings.
-                nets = [(), LOCAL, (), supply] if facing == "up" else [supply, (), LOCAL, ()]
-                local = draw.Channel(self.cell, low + TRACK_CLEAR - draw.TRACK_WIDTH / 2, nets)
-                low = draw.snap(local.top + TRACK_CLEAR - draw.TRACK_WIDTH / 2)
+            if index == len(built) - 1:
+                break
+            beside_inner = inner in (index, index + 1)
+            bottom = low + TRACK_CLEAR - draw.TRACK_WIDTH / 2
+            gap = draw.Channel(self.cell, bottom, tracks if beside_inner else [supply])
+            if local_nets and beside_inner:
+                local = gap
+            gaps.append(gap)
+            low = draw.snap(gap.top + TRACK_CLEAR - draw.TRACK_WIDTH / 2)
         boxes = [row.keepout for row in built]
-        if local:
-            boxes.append(draw.rect(centre, local.y[LOCAL], centre, local.y[supply]))
+        boxes += [draw.rect(centre, min(gap.y.values()), centre, max(gap.y.values())) for gap in gaps]
         ring = self.cell.guard_ring(pcell, whole_tiles(pcell, draw.union(*boxes), facing))
-        outer_row = built[0] if facing == "up" else built[-1]
-        for row in built:
-            if row is outer_row or not local:
+        for index, row in enumerate(built):
+            if index == (0 if facing == "up" else len(built) - 1):
                 row.rail = ring.metal["bottom" if facing == "up" else "top"]
                 continue
-            y = local.y[supply]
+            y = (gaps[index - 1] if facing == "up" else gaps[index]).y[supply]
             row.rail = draw.rect(ring.metal["left"][0], y - draw.TRACK_WIDTH / 2,
                                  ring.metal["right"][2], y + draw.TRACK_WIDTH / 2)
             self.cell.box("Metal1", row.rail)
@@ -257,11 +277,12 @@ class Comparator:
             else:
                 runs.append([placed])
         below = row.facing == "up"
-        toward_local = None
+        toward_local, local_nets = None, ()
         if local:
-            toward_local = "up" if local.y[LOCAL] > row.active[3] else "down"
+            toward_local = "up" if local.top > row.active[3] else "down"
+            local_nets = tuple(net for net in LOCALS if net in local.y)
         # Strips that reach away from the channel, or carry the gate's own net, leave room for its drop.
-        free = SUPPLIES + ((LOCAL,) if toward_local != row.facing else ())
+        free = SUPPLIES + (local_nets if toward_local != row.facing else ())
         drivers = {}
         for first, second in zip(row.placed, row.placed[1:]):
             if not (first.device and second.device):
@@ -282,8 +303,10 @@ class Comparator:
                 self.tie_diode(placed)
             net = run[0].net("g")
             if net == self.plan.bias:
-                self.bias_bar = draw.union(*pads)
+                self.bias_bars.append((draw.union(*pads), pads))
                 continue
+            if not row.inner:
+                raise self.away_from_channel(run[0], net)
             anchor = diodes[len(diodes) // 2] if diodes else run[(len(run) - 1) // 2]
             columns = [anchor.gate_point()[0]] + [draw.centre(pad)[0] for pad in pads]
             # A tied gate drops from its pads, so that no Metal1 of its net grows toward the ring.
@@ -301,12 +324,18 @@ class Comparator:
                 net = placed.net(terminal)
                 if net in SUPPLIES:
                     cell.strap(placed, terminal, row.rail)
-                elif net == LOCAL:
+                elif net in local_nets:
                     self.strip_drops(placed, terminal, toward_local, local)
                 elif terminal == "d" and (net == placed.net("g") or placed.device.name in tied):
                     continue
+                elif not row.inner:
+                    raise self.away_from_channel(placed, net)
                 else:
                     self.strip_drops(placed, terminal, row.facing)
+
+    def away_from_channel(self, placed, net):
+        return SystemExit(f"{self.plan.name}: {placed.device.name} reaches {net} from a row that only local "
+                          f"tracks, rails and the bias reach")
 
     def gate_drops(self):
         """A gate's drop leaves its bar where it is farthest from the drops of other nets on its side, which
@@ -346,11 +375,12 @@ class Comparator:
             for box in boxes:
                 self.cell.box("Metal2", box)
             drawn += boxes
+        self.jumper_metal = drawn
 
     def line_end(self, drop):
         """How far the Metal2 of a drop reaches at least: the main channel's near edge, or the local track."""
         if drop.channel:
-            return drop.channel.y[LOCAL]
+            return drop.channel.y[drop.net]
         return self.channel_bottom if drop.below else self.channel_top
 
     def strip_drops(self, placed, terminal, direction, channel=None):
@@ -403,6 +433,46 @@ class Comparator:
             low, high = (strip[3] - overlap, pad[3]) if pad[1] > strip[3] else (pad[1], strip[1] + overlap)
             self.cell.box("Metal1", draw.rect(min(pad[0], strip[0]), low, max(pad[2], strip[2]), high))
 
+    def join_bias(self):
+        """A Metal2 riser through the bias bars of several rows, at a gate pad that every bar covers and that
+        keeps clear of the drops."""
+        if len(self.bias_bars) < 2:
+            return
+        bars = sorted((bar for bar, _ in self.bias_bars), key=lambda bar: bar[1])
+        half = draw.METAL1_VIA_PAD[0] / 2
+        low, high = max(bar[0] for bar in bars) + half, min(bar[2] for bar in bars) - half
+        middle = (low + high) / 2
+        columns = sorted({draw.centre(pad)[0] for _, pads in self.bias_bars for pad in pads
+                          if low - 1e-6 <= draw.centre(pad)[0] <= high + 1e-6}, key=lambda x: (abs(x - middle), x))
+        others = [self.metal2_reach(drop) for drop in self.drops] + self.jumper_metal
+        for x in columns:
+            riser = draw.rect(x - draw.METAL2_WIDTH / 2, draw.centre(bars[0])[1] - draw.METAL2_VIA_PAD[1] / 2,
+                              x + draw.METAL2_WIDTH / 2, draw.centre(bars[-1])[1] + draw.METAL2_VIA_PAD[1] / 2)
+            if any(too_close(riser, other) for other in others):
+                continue
+            for bar in bars:
+                self.cell.via(x, draw.centre(bar)[1])
+            self.cell.metal2_vertical(x, draw.centre(bars[0])[1], draw.centre(bars[-1])[1])
+            return
+        raise SystemExit(f"{self.plan.name}: no gate pad column joins the {self.plan.bias} bars clear of the drops")
+
+    def metal2_reach(self, drop):
+        """All the Metal2 that a drop may take, pads included, from its terminal to its track or channel edge."""
+        y, end = drop.point[1], self.line_end(drop)
+        half = draw.METAL2_VIA_PAD[1] / 2
+        return draw.rect(drop.point[0] - half, min(y, end) - half, drop.point[0] + half, max(y, end) + half)
+
+    def check_local(self, local):
+        """Drops of two nets into the local tracks from opposite rows must not meet where they pass."""
+        drops = [drop for drop in self.drops if drop.channel is local]
+        for first, second in itertools.combinations(drops, 2):
+            if first.net == second.net:
+                continue
+            if any(too_close(box, other) for box in drop_boxes(first, local.y[first.net])
+                   for other in drop_boxes(second, local.y[second.net])):
+                raise SystemExit(f"{self.plan.name}: the local drops of {first.net} and {second.net} at "
+                                 f"x = {first.point[0]} and {second.point[0]} come too near each other")
+
     # CHANNELS
     def weight(self, net):
         return FAST_WEIGHT if net in self.plan.fast else 1
@@ -427,7 +497,12 @@ class Comparator:
     def pack(self, bottom, top, left, right):
         """Tracks from the bottom, each a tuple of nets that lie apart, with the least weighted Metal2 and
         length of neighbouring tracks, and no two drops too near; drops from above rise or fall with the
-        channel's top. Nets share a track only where that leaves an order that works."""
+        channel's top. Nets share a track only where that leaves an order that works.
+
+        Orders of the nets are tried depth first, and the first of equal packings wins. A branch stops where a
+        net would lie on or over a net that must lie above it, where it repeats a packing already tried, or
+        where the least weight it can reach is no better than the best so far."""
+        pitch = draw.TRACK_PITCH
         drops = [drop for drop in self.drops if not drop.channel]
         pairs = self.neighbours()
         spans = {}
@@ -437,36 +512,90 @@ class Comparator:
         spans = {net: (left if net in self.plan.inputs else draw.track_ends(low, high)[0],
                        right if net in self.plan.outputs else draw.track_ends(low, high)[1])
                  for net, (low, high) in spans.items()}
+        nets = list(spans)
+
+        # Weights of the drops: from below, a constant and a share of the track's height; from above,
+        # a constant and a share of the tracks above their own.
+        from_below = {net: [0, 0] for net in nets}
+        from_above = {net: [0, 0] for net in nets}
+        for drop in drops:
+            weight = self.weight(drop.net)
+            if drop.below:
+                from_below[drop.net][0] += weight * (bottom - drop.point[1])
+                from_below[drop.net][1] += weight * pitch
+            else:
+                from_above[drop.net][0] += weight * (drop.point[1] - top)
+                from_above[drop.net][1] += weight * pitch
+        beside = {(a, b): max(0, min(spans[a][1], spans[b][1]) - max(spans[a][0], spans[b][0]))
+                  * max(self.weight(a), self.weight(b)) for a in nets for b in nets}
+        apart = {(a, b): spans[a][0] > spans[b][1] + TRACK_SPACE or spans[a][1] < spans[b][0] - TRACK_SPACE
+                 for a in nets for b in nets}
+
+        # A net that drops from below beside another's drop from above needs the lower track.
+        under = {net: set() for net in nets}
+        for first, second in pairs:
+            if first.below != second.below:
+                low, high = (first, second) if first.below else (second, first)
+                under[high.net].add(low.net)
+        over = {net: {other for other in nets if net in under[other]} for net in nets}
+        clashes = sorted((a, b) for a in nets for b in under[a] if a in under[b] and a < b)
+        if clashes:
+            raise SystemExit(f"{self.plan.name}: each of {clashes} drops from below beside a drop of the other "
+                             f"from above, so neither track can lie under the other")
+
+        def weight_of(net, index, count):
+            below, above = from_below[net], from_above[net]
+            return below[0] + below[1] * (index + 0.5) + above[0] + above[1] * (count - index - 0.5)
+
+        # Placed nets weigh least with no track above the last, and the rest on the last track and at the top.
+        def least_weight(tracks, rest):
+            count = len(tracks)
+            weight = sum(weight_of(net, index, count) for index, track in enumerate(tracks) for net in track)
+            weight += sum(beside[a, b] for low, high in zip(tracks, tracks[1:]) for a in low for b in high)
+            lowest = max(count - 1, 0) + 0.5
+            return weight + sum(from_below[net][0] + from_below[net][1] * lowest + from_above[net][0]
+                                + from_above[net][1] * 0.5 for net in rest)
+
+        def clear(packing):
+            lift = bottom + pitch * len(packing) - top
+            y = {net: bottom + pitch * (index + 0.5) for index, track in enumerate(packing) for net in track}
+            return not any(too_close(box, other) for a, b in pairs
+                           for box in drop_boxes(a, y[a.net], lift) for other in drop_boxes(b, y[b.net], lift))
+
         best, seen = None, set()
-        for share, order in itertools.product((True, False), itertools.permutations(spans)):
-            if best and not share:
-                break
-            tracks = []
-            for net in order:
-                if share and tracks and all(spans[net][0] > spans[other][1] + TRACK_SPACE
-                                            or spans[net][1] < spans[other][0] - TRACK_SPACE for other in tracks[-1]):
-                    tracks[-1].append(net)
-                else:
-                    tracks.append([net])
-            packing = tuple(tuple(sorted(track)) for track in tracks)
-            if packing in seen:
-                continue
-            seen.add(packing)
-            lift = bottom + draw.TRACK_PITCH * len(packing) - top
-            y = {net: bottom + draw.TRACK_PITCH * (index + 0.5) for index, track in enumerate(packing) for net in track}
-            weight = sum(abs(drop.point[1] + (0 if drop.below else lift) - y[drop.net]) * self.weight(drop.net)
-                         for drop in drops)
-            weight += sum(max(0, min(spans[a][1], spans[b][1]) - max(spans[a][0], spans[b][0]))
-                          * max(self.weight(a), self.weight(b))
-                          for low, high in zip(packing, packing[1:]) for a in low for b in high)
+
+        def search(tracks, placed, share):
+            nonlocal best
+            rest = [net for net in nets if net not in placed]
             # Rounded, so that both placements in main rank equal packings alike.
-            weight = round(weight, 6)
+            weight = round(least_weight(tracks, rest), 6)
             if best and weight >= best[0]:
-                continue
-            if any(too_close(box, other) for a, b in pairs
-                   for box in drop_boxes(a, y[a.net], lift) for other in drop_boxes(b, y[b.net], lift)):
-                continue
-            best = (weight, packing)
+                return
+            if not rest:
+                packing = tuple(tuple(sorted(track)) for track in tracks)
+                if clear(packing):
+                    best = (weight, packing)
+                return
+            for net in rest:
+                if over[net] & placed:
+                    continue
+                if share and tracks and all(apart[net, other] for other in tracks[-1]):
+                    grown = tracks[:-1] + [tracks[-1] | {net}]
+                else:
+                    grown = tracks + [frozenset([net])]
+                if under[net] & grown[-1]:
+                    continue
+                if share:
+                    key = tuple(grown)
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                search(grown, placed | {net}, share)
+
+        for share in (True, False):
+            search([], frozenset(), share)
+            if best:
+                break
         if not best:
             raise SystemExit(f"{self.plan.name}: no order of the channel tracks keeps the Metal2 drops apart")
         return list(best[1])
@@ -502,15 +631,22 @@ class Comparator:
     def place(self, tracks=None):
         """Rings and rows around a channel of so many tracks, or of one a net; returns the channel's packing."""
         cell, plan = self.cell, self.plan
-        self.bottom_rows, self.bottom_local, self.ground = self.ring("ptap1", plan.bottom, "up", 0, 0)
+        bottom_nets, top_nets = self.ring_nets(plan.bottom), self.ring_nets(plan.top)
+        bottom_locals = [net for net in LOCALS if net in bottom_nets and len(plan.bottom) > 1]
+        top_locals = [net for net in LOCALS if net in top_nets and len(plan.top) > 1]
+        crossing = sorted(set(bottom_locals) & top_nets | set(top_locals) & bottom_nets)
+        if crossing:
+            raise SystemExit(f"{plan.name}: {crossing} run on local tracks in one ring and reach the other")
+        self.bottom_rows, self.bottom_local, self.ground = self.ring("ptap1", plan.bottom, "up", 0, 0, bottom_locals)
         centre = draw.centre(self.ground.outer)[0]
-        nets = {net for device in self.circuit.devices for net in device.terminals.values()}
-        nets -= set(SUPPLIES) | {LOCAL, plan.bias}
+        nets = bottom_nets | top_nets
+        nets -= set(SUPPLIES) | set(bottom_locals) | set(top_locals) | {plan.bias}
         self.channel_bottom = draw.snap(self.ground.outer[3] + GAP)
         self.channel_top = draw.snap(self.channel_bottom + draw.TRACK_PITCH * (tracks or len(nets)))
         lowest = max(below_pads(cell.library, unit.cell_name) for row in plan.top[:1] for unit in self.units(row))
         low = draw.snap(self.channel_top + GAP + kit.TAP_THICKNESS_NM["ntap1"] / 1000 + CHANNEL_MARGIN + lowest)
-        self.top_rows, self.top_local, self.supply = self.ring("ntap1", plan.top, "down", low, centre + plan.offset)
+        self.top_rows, self.top_local, self.supply = self.ring("ntap1", plan.top, "down", low, centre + plan.offset,
+                                                               top_locals)
         if self.supply.outer[1] < self.channel_top + GAP - 1e-6:
             raise SystemExit(f"{plan.name}: the top ring reaches into the channel")
         for rows, local in ((self.bottom_rows, self.bottom_local), (self.top_rows, self.top_local)):
@@ -521,6 +657,9 @@ class Comparator:
             raise SystemExit(f"{plan.name}: ties and jumpers join neighbours in a row, not {sorted(unpaired)}")
         self.gate_drops()
         self.jump()
+        self.join_bias()
+        for local in filter(None, (self.bottom_local, self.top_local)):
+            self.check_local(local)
         self.left = min(self.ground.outer[0], self.supply.outer[0])
         self.right = max(self.ground.outer[2], self.supply.outer[2])
         missing = (set(plan.inputs) | set(plan.outputs)) - {drop.net for drop in self.drops}
@@ -553,9 +692,9 @@ class Comparator:
         channel.draw()
         for local in filter(None, (self.bottom_local, self.top_local)):
             local.draw()
-        if not self.bias_bar:
+        if not self.bias_bars:
             raise SystemExit(f"{plan.name}: no gate bar carries the bias {plan.bias}")
-        cell.label(plan.bias, self.bias_bar)
+        cell.label(plan.bias, self.bias_bars[0][0])
         for net, bar in (("VSS", self.ground.metal["bottom"]), ("VDD", self.supply.metal["top"])):
             cell.label(net, draw.rect(bar[0], bar[1], bar[0] + 2 * draw.TRACK_PITCH, bar[3]))
         unlabelled = set(self.circuit.ports) - set(plan.inputs + plan.outputs + SUPPLIES + (plan.bias,))

@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import re
 import subprocess
 import sys
 from collections import Counter
@@ -215,20 +216,32 @@ def test_comparator_without_netlist_fails(tmp_path, device_library, cell):
 def test_comparator_missing_a_device_fails(tmp_path, device_library):
     netlist = tmp_path / "comp_low.spice"
     lines = (ROOT / "netlist/pwm800k/comp_low.spice").read_text().splitlines()
-    netlist.write_text("\n".join(line for line in lines if not line.startswith("XMT6 ")) + "\n")
+    netlist.write_text("\n".join(line for line in lines if not line.startswith("XMK3 ")) + "\n")
     run = build_comparator("comp_low", device_library, tmp_path, netlist)
     assert run.returncode != 0
-    assert "XMT6" in run.stderr
+    assert "XMK3" in run.stderr
     assert not (tmp_path / "comp_low.gds").exists()
 
 
 def test_comparator_size_missing_from_library_fails(tmp_path, device_library):
     netlist = tmp_path / "comp_low.spice"
     text = (ROOT / "netlist/pwm800k/comp_low.spice").read_text()
-    netlist.write_text(text.replace("TAIL VDD sg13_hv_pmos w=2u", "TAIL VDD sg13_hv_pmos w=2.5u"))
+    switch = next(line for line in text.splitlines() if line.startswith("XMSW "))
+    wider = re.sub(r"\bw=\S+", f"w={(parse_device(switch).width_nm + 5) / 1000}u", switch)
+    netlist.write_text(text.replace(switch, wider))
     run = build_comparator("comp_low", device_library, tmp_path, netlist)
     assert run.returncode != 0
-    assert "pmosHV_w2p5u_l0p5u_ng1" in run.stderr
+    assert parse_device(wider).cell_name in run.stderr
+    assert not (tmp_path / "comp_low.gds").exists()
+
+
+def test_local_net_reaching_the_other_ring_fails(tmp_path, device_library):
+    netlist = tmp_path / "comp_low.spice"
+    text = (ROOT / "netlist/pwm800k/comp_low.spice").read_text()
+    netlist.write_text(text.replace("XMIN DISB ", "XMIN BT "))
+    run = build_comparator("comp_low", device_library, tmp_path, netlist)
+    assert run.returncode != 0
+    assert "['BT'] run on local tracks" in run.stderr
     assert not (tmp_path / "comp_low.gds").exists()
 
 
@@ -239,14 +252,14 @@ def comp_high_with(device_library, **changes):
 
 
 def test_device_placed_twice_fails(device_library):
-    bottom = [[[None, "XMT1", "XMT2", "XMB0", "XMT3", "XMT4", "XMT4", None]]] + comp_high.FLOORPLAN.bottom[1:]
-    with pytest.raises(SystemExit, match="XMT4"):
+    bottom = [[[None, "XMT1", "XMT2", "XMT3", "XMT3", None]]] + comp_high.FLOORPLAN.bottom[1:]
+    with pytest.raises(SystemExit, match="XMT3"):
         comp_high_with(device_library, bottom=bottom)
 
 
 def test_tie_between_devices_that_are_not_neighbours_fails(device_library):
-    with pytest.raises(SystemExit, match="XMN1"):
-        comp_high_with(device_library, ties=(("XMN1", "XMAN"),)).place()
+    with pytest.raises(SystemExit, match="XMS1"):
+        comp_high_with(device_library, ties=(("XMS1", "XMAN"),)).place()
 
 
 def test_jumper_from_a_drain_off_the_gate_net_fails(device_library):
@@ -260,10 +273,59 @@ def placed_bottom_devices(built):
 
 
 def test_flipped_device_keeps_its_place_in_the_row(device_library):
-    plain = placed_bottom_devices(comp_high_with(device_library, flipped=(), jumpers=()))
-    flipped = placed_bottom_devices(comp_high_with(device_library, jumpers=()))
+    plain = placed_bottom_devices(comp_high_with(device_library))
+    flipped = placed_bottom_devices(comp_high_with(device_library, flipped=("XMON",)))
     assert plain["XMON"].activ == flipped["XMON"].activ
     assert plain["XMON"].strips_of("d") == flipped["XMON"].strips_of("s")
+
+
+# RINGS OF SEVERAL ROWS
+def test_every_row_has_a_rail_on_its_side_away_from_the_channel(device_library):
+    built = comp_high_with(device_library)
+    built.place()
+    rows = built.bottom_rows
+    assert [row.inner for row in rows] == [False] * (len(rows) - 1) + [True]
+    assert rows[0].rail == built.ground.metal["bottom"]
+    assert all(row.rail[3] < row.active[1] for row in rows[1:])
+    assert len({row.rail for row in rows}) == len(rows)
+
+
+def test_bias_bars_of_several_rows_meet_on_one_column(device_library):
+    built = comp_high_with(device_library)
+    built.place()
+    vias = draw.shapes(built.cell.top, "Via1")
+    columns = [{draw.centre(via)[0] for via in vias if via[0] >= bar[0] and via[2] <= bar[2]
+                and via[1] >= bar[1] and via[3] <= bar[3]} for bar, _ in built.bias_bars]
+    assert len(columns) == len(comp_high.FLOORPLAN.bottom) - 1
+    assert set.intersection(*columns)
+
+
+def test_device_that_needs_the_channel_in_a_far_row_fails(device_library):
+    inner = [group for group in comp_high.FLOORPLAN.bottom[-1] if group != ["XMAN"]]
+    bottom = [comp_high.FLOORPLAN.bottom[0] + [["XMAN"]]] + comp_high.FLOORPLAN.bottom[1:-1] + [inner]
+    with pytest.raises(SystemExit, match="XMAN reaches"):
+        comp_high_with(device_library, bottom=bottom).place()
+
+
+# CHANNEL TRACKS
+def channel_of(drops, fast=()):
+    """A comparator reduced to its channel drops, each a net, an x and whether it comes from below."""
+    built = object.__new__(comparator.Comparator)
+    built.plan = comparator.Floorplan("channel", [], [], "IB", (), (), fast=fast)
+    built.drops = [comparator.Drop(net, (x, -1.0 if below else 3.0), below) for net, x, below in drops]
+    return built
+
+
+def test_net_dropping_beside_a_drop_from_above_takes_the_lower_track():
+    # A alone would take the top track: two of its drops come from above.
+    built = channel_of([("A", 0, True), ("A", 10, False), ("A", 20, False), ("B", 0.1, False)], fast=("A",))
+    assert built.pack(0, 2 * draw.TRACK_PITCH, -1, 21) == [("A",), ("B",)]
+
+
+def test_drops_that_cross_both_ways_fail():
+    built = channel_of([("A", 0, True), ("B", 0.1, False), ("B", 5, True), ("A", 5.1, False)])
+    with pytest.raises(SystemExit, match=r"\[\('A', 'B'\)\]"):
+        built.pack(0, 2 * draw.TRACK_PITCH, -1, 6)
 
 
 def test_short_track_meets_metal1_area():
