@@ -90,9 +90,11 @@ def comp_high(kit, sizes, plan):
         net.mos(f"XMT{index}", "TAIL", "IBN", "VSS", "VSS", "nmos", "bias")
     # At rest RAMP lies below VH and DN carries the tail, so DP goes through the second mirror.
     comparator_core(net, plan, "VSS", "VDD", "DP")
-    net.section("output buffer, three inverters: OUT is high while O2 is low")
-    net.mos("XMAN", "NA", "O2", "VSS", "VSS", "nmos", "buffer_n")
-    net.mos("XMAP", "NA", "O2", "VDD", "VDD", "pmos", "buffer_p")
+    net.section("output stage: OUT is high while O2 is low")
+    # A PMOS on O2 against two bias units trips a threshold below VDD, so O2 falls only that far.
+    net.mos("XMAN1", "NA", "IBN", "VSS", "VSS", "nmos", "bias")
+    net.mos("XMAN2", "NA", "IBN", "VSS", "VSS", "nmos", "bias")
+    net.mos("XMAP", "NA", "O2", "VDD", "VDD", "pmos", "first_p")
     net.mos("XMBN", "NB", "NA", "VSS", "VSS", "nmos", "buffer_n")
     net.mos("XMBP", "NB", "NA", "VDD", "VDD", "pmos", "buffer_p")
     net.mos("XMON", "OUT", "NB", "VSS", "VSS", "nmos", "out_n")

@@ -27,6 +27,7 @@ class Plan:
     boost_devices: int
     copy_units: int     # copies of each load onto the output node
     bias_length: float  # um
+    bias_gm_id: float
     pair_gm_id: float
     load_gm_id: float
     second_gm_id: float
@@ -67,7 +68,7 @@ def plans(config):
     for cell, input_kind, bias in (("comp_high", "nmos", config.comp_high_bias_ua), ("comp_low", "pmos", config.comp_low_bias_ua)):
         entry = config.comparators[cell]
         found.append(Plan(cell, input_kind, bias * 1e-6, entry["tail_units"], entry["boost_ua"] * 1e-6, entry["boost_devices"],
-                          entry["copy_units"], entry["bias_length_um"], entry["pair_gm_id"], entry["load_gm_id"],
+                          entry["copy_units"], entry["bias_length_um"], entry["bias_gm_id"], entry["pair_gm_id"], entry["load_gm_id"],
                           entry["second_gm_id"]))
     return found
 
@@ -145,19 +146,20 @@ def offset(plan, sizes, mismatch, kit):
     return math.sqrt(pair_vt ** 2 + pair_geometry ** 2 + (2 * copy ** 2 + second ** 2) / plan.pair_gm_id ** 2)
 
 
-def shortest(table, gm_id, vds, current, area, least):
-    """(length, width) of the shortest table length at which the device at this gm/ID has the area."""
+def shortest(table, gm_id, vds, current, area, least, narrowest=0.0):
+    """(length, width) of the shortest table length at which the device at this gm/ID has the area
+    and is at least the narrowest width wide."""
     for length in table.lengths:
         if length < least:
             continue
         vgs = table.vgs_at_gm_id(length, gm_id, vds)
         width = current / table.at(length, vgs, vds)[0]
-        if width * length >= area:
+        if width * length >= area and width >= narrowest:
             return length, width
-    raise DesignError(f"no length of {table.name} reaches {area:.2f} um2 at gm/ID {gm_id:g}")
+    raise DesignError(f"no length of {table.name} reaches {area:.2f} um2 and {narrowest:g} um at gm/ID {gm_id:g}")
 
 
-def size(plan, sigma, shares, tables, mismatch, kit, vds, mirror_gm_id, matched_length):
+def size(plan, sigma, shares, tables, mismatch, kit, vds, matched_length, matched_width):
     """Sizes of the biased groups of one comparator; the logic keeps its drawn sizes.
 
     The pair is sized first, for its share of the variance; at its gm/ID it may carry more area
@@ -172,22 +174,22 @@ def size(plan, sigma, shares, tables, mismatch, kit, vds, mirror_gm_id, matched_
     found = {}
     # Each side of the pair is two devices, interleaved in the layout.
     length, width = shortest(tables[model_in], plan.pair_gm_id, vds, plan.side / 2, pair_area / 2,
-                             max(kit.least_length_um[model_in], matched_length))
+                             max(kit.least_length_um[model_in], matched_length), matched_width)
     found["pair"] = mos_size(width, length, note=f"gm/ID {plan.pair_gm_id:g}, {pair_area:.2f} um2 a side asked")
     drawn = 2 * mismatch_area(found["pair"].as_table("nmos"))
     need = mirror_areas(plan, sigma ** 2 - pair_sigma(drawn, avt_in) ** 2, shares, mismatch, kit)
     length, width = shortest(tables[model_load], plan.load_gm_id, vds, plan.side, need["load"],
-                             max(kit.least_length_um[model_load], matched_length))
+                             max(kit.least_length_um[model_load], matched_length), matched_width)
     found["load"] = mos_size(width, length, note=f"gm/ID {plan.load_gm_id:g}, {need['load']:.2f} um2, {plan.copy_units} copies")
     length, width = shortest(tables[model_in], plan.second_gm_id, vds, plan.copy_units * plan.side, need["second"],
-                             max(kit.least_length_um[model_in], matched_length))
+                             max(kit.least_length_um[model_in], matched_length), matched_width)
     found["second"] = mos_size(width, length, note=f"gm/ID {plan.second_gm_id:g}, {need['second']:.2f} um2")
-    # The bias diode and the standing tail units only set currents: one size at the bias length and
-    # the mirror gm/ID, of the input's type.
+    # The bias diode and the tail units only set currents, so they take the bias length and gm/ID of
+    # the plan, of the input's type.
     table = tables[model_in]
-    vgs = table.vgs_at_gm_id(plan.bias_length, mirror_gm_id, vds)
+    vgs = table.vgs_at_gm_id(plan.bias_length, plan.bias_gm_id, vds)
     bias_width = plan.bias / table.at(plan.bias_length, vgs, vds)[0]
-    found["bias"] = mos_size(bias_width, plan.bias_length, note=f"gm/ID {mirror_gm_id:g} at {plan.bias * 1e6:g} uA")
+    found["bias"] = mos_size(bias_width, plan.bias_length, note=f"gm/ID {plan.bias_gm_id:g} at {plan.bias * 1e6:g} uA")
     if plan.boost > 0:
         each = plan.boost / plan.boost_devices
         found["boost"] = mos_size(bias_width * each / plan.bias, plan.bias_length,

@@ -182,6 +182,7 @@ class Config:
         found = {"sigma_mv": self.number("comparators.sigma_mv", low=0),
                  "margin_pct": self.number("comparators.margin_pct", low=0, allow_zero=True),
                  "matched_length_um": self.number("comparators.matched_length_um", low=0),
+                 "matched_width_um": self.number("comparators.matched_width_um", low=0),
                  "shares": {name: self.number(f"comparators.shares.{name}", low=0) for name in ("pair", "copy", "second")}}
         if found["margin_pct"] >= 100:
             raise ConfigError(f"{self.path}: comparators.margin_pct must lie below 100")
@@ -195,7 +196,7 @@ class Config:
             if (entry["boost_ua"] > 0) != (entry["boost_devices"] > 0):
                 raise ConfigError(f"{self.path}: {where}.boost_ua and {where}.boost_devices must both be zero or both above zero")
             entry.update({key: self.number(f"{where}.{key}", low=0) for key in (
-                "bias_length_um", "pair_gm_id", "load_gm_id", "second_gm_id")})
+                "bias_length_um", "bias_gm_id", "pair_gm_id", "load_gm_id", "second_gm_id")})
             found[cell] = entry
         return found
 

@@ -12,7 +12,7 @@ class MeasureError(ValueError):
 
 
 def deck(config, corner_lines, netlists, top, probes, vdd=None, title="oscillator at schematic level"):
-    """A transient of the whole oscillator: RST holds RAMP near VL, then releases it for about three cycles.
+    """A transient of the whole oscillator: RST holds RAMP 20 mV under VL, then releases it for about three cycles.
 
     probes maps a branch name to the device current vectors whose sum is that branch.
     """
@@ -29,7 +29,11 @@ def deck(config, corner_lines, netlists, top, probes, vdd=None, title="oscillato
         f"XOSC VDD 0 VH VL RST RAMP CLK {top}",
         f"CRAMP RAMP 0 {config.ramp_load_ff:g}f",
         f"CCLK CLK 0 {config.clk_load_ff:g}f",
-        f".ic v(RAMP)={config.vl - 0.02:g}",
+        # RAMP floats under RST with both switches off, and at ss_wcs the operating point then failed to
+        # converge and left RAMP near 0 V; a switch holds it 20 mV under VL until RST falls.
+        f".model hold sw vt={vdd / 2:g} vh=0.1 ron=1k roff=1e12",
+        f"VHOLD HOLD 0 {config.vl - 0.02:g}",
+        "SHOLD RAMP HOLD RST 0 hold",
         # With the default tolerances about one run in five stalled (timestep too small) where the latch
         # switches; Gear steps with reltol 1e-4 ran 24 perturbed runs out of 24.
         ".options method=gear reltol=1e-4",

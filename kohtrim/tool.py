@@ -129,8 +129,8 @@ def refine(config, op, found, proposals, committed):
     mismatch = kit.mismatch()
     for plan in comparators.plans(config):
         found = comparators.size(plan, sigma, config.comparators["shares"], tables_tt, mismatch, kit,
-                                 config.design["design_vds"], config.design["mirror_gm_id"],
-                                 config.comparators["matched_length_um"])
+                                 config.design["design_vds"], config.comparators["matched_length_um"],
+                                 config.comparators["matched_width_um"])
         for name, size in found.items():
             refined[f"{plan.cell}.{name}"] = size
             stack = f" x{size.stack}" if size.stack > 1 else ""

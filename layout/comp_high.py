@@ -2,14 +2,10 @@ import comparator
 
 FLOORPLAN = comparator.Floorplan(
     name="comp_high",
-    # Five rows of long tail units, the bias diode in the middle one; a rail between each two.
     bottom=[
-        [[None, "XMT1", "XMT2", "XMT3", None]],
-        [[None, "XMT4", "XMT5", "XMT6", None]],
-        [[None, "XMT7", "XMB0", "XMT8", None]],
-        [[None, "XMT9", "XMT10", "XMT11", None]],
-        [[None, "XMT12", "XMT13", "XMT14", None]],
-        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMS1", "XMS2", None], ["XMAN"], ["XMBN"],
+        [[None, "XMT1", "XMT2", "XMT3", "XMT4", "XMT5", "XMT6", "XMT7", "XMT8", "XMB0",
+          "XMT9", "XMT10", "XMT11", "XMT12", "XMT13", "XMT14", "XMT15", "XMT16", None]],
+        [[None, "XMI1A", "XMI2A", "XMI2B", "XMI1B", None], [None, "XMS1", "XMS2", None], ["XMAN1", "XMAN2"], ["XMBN"],
          ["XMON"]],
     ],
     top=[

@@ -72,7 +72,7 @@ def test_shares_off_one_fail(plans, shares):
 
 def test_no_offset_target_fails(plans):
     with pytest.raises(DesignError, match="positive"):
-        comparators.size(plans["comp_low"], 0.0, SHARES, {}, MISMATCH, KIT, 1.0, 5, 0.75)
+        comparators.size(plans["comp_low"], 0.0, SHARES, {}, MISMATCH, KIT, 1.0, 0.75, 0.5)
 
 
 def flat_table(per_width):

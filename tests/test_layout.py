@@ -259,7 +259,7 @@ def test_device_placed_twice_fails(device_library):
 
 def test_tie_between_devices_that_are_not_neighbours_fails(device_library):
     with pytest.raises(SystemExit, match="XMS1"):
-        comp_high_with(device_library, ties=(("XMS1", "XMAN"),)).place()
+        comp_high_with(device_library, ties=(("XMS1", "XMAN1"),)).place()
 
 
 def test_jumper_from_a_drain_off_the_gate_net_fails(device_library):
@@ -296,14 +296,15 @@ def test_bias_bars_of_several_rows_meet_on_one_column(device_library):
     vias = draw.shapes(built.cell.top, "Via1")
     columns = [{draw.centre(via)[0] for via in vias if via[0] >= bar[0] and via[2] <= bar[2]
                 and via[1] >= bar[1] and via[3] <= bar[3]} for bar, _ in built.bias_bars]
-    assert len(columns) == len(comp_high.FLOORPLAN.bottom) - 1
+    # The tail row and the inner row, where the output stage's two bias units sit.
+    assert len(columns) == 2
     assert set.intersection(*columns)
 
 
 def test_device_that_needs_the_channel_in_a_far_row_fails(device_library):
-    inner = [group for group in comp_high.FLOORPLAN.bottom[-1] if group != ["XMAN"]]
-    bottom = [comp_high.FLOORPLAN.bottom[0] + [["XMAN"]]] + comp_high.FLOORPLAN.bottom[1:-1] + [inner]
-    with pytest.raises(SystemExit, match="XMAN reaches"):
+    inner = [group for group in comp_high.FLOORPLAN.bottom[-1] if group != ["XMBN"]]
+    bottom = [comp_high.FLOORPLAN.bottom[0] + [["XMBN"]]] + comp_high.FLOORPLAN.bottom[1:-1] + [inner]
+    with pytest.raises(SystemExit, match="XMBN reaches"):
         comp_high_with(device_library, bottom=bottom).place()
 
 

@@ -12,13 +12,13 @@ currents of the comparators, and leaves out the switching current of the latch a
 
 | figure | tt predicted | ff_bcs predicted | ss_wcs predicted | tt simulated | ff_bcs simulated | ss_wcs simulated | tt error % | ff_bcs error % | ss_wcs error % |
 |---|---|---|---|---|---|---|---|---|---|
-| I1 (uA) | 2.075 | 2.307 | 1.884 | 2.078 | 2.310 | 1.887 | -0.1 | -0.1 | -0.1 |
-| I2 (uA) | 26.367 | 29.308 | 23.962 | 25.053 | 27.797 | 22.824 | +5.2 | +5.4 | +5.0 |
-| rise time (us) | 1.109 | 0.908 | 1.329 | 1.150 | 0.947 | 1.373 | -3.6 | -4.0 | -3.2 |
-| fall time (us) | 0.087 | 0.072 | 0.104 | 0.100 | 0.083 | 0.119 | -12.7 | -13.3 | -12.0 |
-| supply (uA) | 47.414 | 51.920 | 43.727 | 51.492 | 57.754 | 46.433 | -7.9 | -10.1 | -5.8 |
+| I1 (uA) | 2.052 | 2.282 | 1.864 | 2.055 | 2.285 | 1.867 | -0.1 | -0.1 | -0.1 |
+| I2 (uA) | 26.080 | 28.988 | 23.700 | 24.768 | 27.481 | 22.565 | +5.3 | +5.5 | +5.0 |
+| rise time (us) | 1.121 | 0.918 | 1.343 | 1.150 | 0.945 | 1.375 | -2.5 | -2.8 | -2.3 |
+| fall time (us) | 0.088 | 0.072 | 0.106 | 0.100 | 0.083 | 0.119 | -11.8 | -12.4 | -11.1 |
+| supply (uA) | 47.501 | 51.961 | 43.851 | 51.327 | 57.582 | 46.289 | -7.5 | -9.8 | -5.3 |
 
-The largest error is -13.3% (fall time (us) at ff_bcs).
+The largest error is -12.4% (fall time (us) at ff_bcs).
 
-At tt the simulated period is 1.2504 us, the ramp runs from 0.530 V to 1.759 V,
+At tt the simulated period is 1.2506 us, the ramp runs from 0.530 V to 1.754 V,
 and 2 whole cycles were averaged.
