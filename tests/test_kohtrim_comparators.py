@@ -100,3 +100,10 @@ def test_area_out_of_reach_fails():
 def test_resting_current_is_bias_and_standing_tail(plans):
     plan = plans["comp_low"]
     assert comparators.resting_current(plan) == pytest.approx(plan.bias * (1 + plan.tail_units))
+
+
+def test_width_below_the_narrowest_takes_a_longer_length():
+    table = flat_table(1e-6)
+    # 0.4 uA at 0.75 um is 0.3 um wide; the next length, 1 um, gives 0.4 um; 2 um gives 0.8 um.
+    assert comparators.shortest(table, 5.0, 1.0, 0.4e-6, 0.0, 0.75, 0.5)[0] == 2.0
+    assert comparators.shortest(table, 5.0, 1.0, 0.4e-6, 0.0, 0.75, 0.39)[0] == 1.0
