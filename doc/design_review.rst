@@ -46,7 +46,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - At ss_wcs and 125 C the comparators are 30 to 40% slower, and the ramp reaches the upper limit, but the crossing list paired slow only with cold.
      - moderate
      - ss_wcs at 125 C, at 3.3 V and at 3.0 V, joins the crossings, and the drift runs print the ramp amplitude and the discharge time.
-     - The cell benches at ss_wcs, 125 C and 3.0 V (doc/design.md, Crossings). The oscillator crossings come with stage 6, listed as ``open:study:corner_crossings``.
+     - The cell benches at ss_wcs, -40 C and 125 C, 3.0 V (doc/design.md, Crossings). There the resized comparators miss two budgets at 125 C: comp_high takes 20.9 ns against 20 ns, and comp_low draws 7.8 uA against 6 uA because its RAMP-side input still conducts hot while the boost tail is on. Both are open. The oscillator crossings come with stage 6, listed as ``open:study:corner_crossings``.
    * - R8
      - The supply table counted I2, whose charge is the charge that I1 delivered, and named the wrong worst corner, and the drift at 125 C was underestimated.
      - moderate
@@ -73,7 +73,42 @@ Two cases found later by reading the plan and the specification. Each held for t
    * - C2
      - The trim range keeps 2% beyond the worst corner for all mismatch outside the DAC (reference amplifier offset, mirrors, comparators), and no bench trims a mismatch sample of the whole oscillator at the slow end.
      - The 3 sigma untrimmed period spread of vi_ref, the mirrors and the comparators is added to both ends of the trim range, and whole-oscillator mismatch trims run at ss_wcs and ff_bcs.
-     - Still open. The comparator part is measured now: 40 mismatch samples of the extracted comparators at tt give 3 sigma offsets of 26 mV (comp_high) and 73 mV (comp_low), about 6.4% of the period together, which alone exceeds the 2% margin (doc/design.md, Offset). The stretch rows ``comp_high_offset`` and ``comp_low_offset`` print it. vi_ref, the mirrors and the DAC are not built yet, and the trim range is settled with the DAC (``open:study:trim_residual``, ``pwm800k:spec:period_error*``).
+     - Comparator part met, the rest open. The first comparators had sigma of 8.8 mV (comp_high) and 24.4 mV (comp_low), 6.4% of the period at 3 sigma. Resized by the sizing tool for the 4 mV budget of each, the extracted cells give 2.51 mV and 3.17 mV over 40 samples at tt (rows ``comp_high_offset`` and ``comp_low_offset``, statistic sigma, binding; doc/design.md, Offset). vi_ref, the mirrors and the DAC are not built yet, and the trim range is settled with the DAC (``open:study:trim_residual``, ``pwm800k:spec:period_error*``).
+
+Review of the comparator change
+-------------------------------
+
+Four findings of the review of the change that budgets mismatch outside the DAC and gives comp_low a standing tail and a boost tail. The plan was changed for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The range ratio was taken from R and C alone (1.49) and lost the loop-delay spread that the corners add (1.556). A DAC with B = 53 then spans 1.585, about 4% short, and an ss_wcs die at +3 sigma is still about 1.9% long at code 31.
+     - serious
+     - The range is the simulated corner spread times the 3 sigma mismatch factor at each end, which gives B of about 47 (dac.base_units in the configuration), and the DAC units are sized for 0.15 LSB at the low codes.
+     - Not built yet. The tool's arithmetic for B and its unit test come with the trim DAC (``open:cell:trim_dac``, ``open:kohtrim:trim``); the two fixed dies of D4 come with the osc bench (``pwm800k:spec:period_error*``).
+   * - D2
+     - The mismatch table left out the DAC's own current path: the sum of the units at the nominal code and the mirror from vi_ref into the unit array also move the untrimmed period, and the DNL row does not see them. The total rose from 2.8% to 3.3%.
+     - moderate
+     - Both are in the table, and the reference device sits inside the common centroid of the unit array (sigma 0.3% or less), which brings the total to about 3.0%.
+     - Not built yet: the Monte Carlo bench of the trim DAC, which prints the spread of the whole output current (``pwm800k:spec:dac_dnl*``, ``open:cell:trim_dac``), and the fixed dies of D4.
+   * - D3
+     - comp_low alone took 3.4 ns at ss_wcs on the schematic, and extraction added about 1.2 ns to the first cell, which uses the whole 4 ns of comparator, latch, driver and switch. At ss the ramp would then reach its 1.242 V limit once the rest of the loop takes 1.7 ns.
+     - moderate
+     - The boost tail is raised until the extracted loop delay meets 4 ns without a designed offset, within the 6 uA supply row. With 38 uA of boost the extracted delay is 3.18 ns at ss_wcs, and the spread over the corners 0.47 ns.
+     - The rows ``comp_low_delay`` and ``comp_low_supply`` and the goal ``comp_low_delay_spread`` at seven corners on the extracted netlist (``benches/comp_low.sp``, with DIS fed back from rs_latch). The ramp amplitude of the whole loop comes with the osc bench (``pwm800k:spec:ramp_pp*``).
+   * - D4
+     - The study trims 40 samples, which include a die beyond +3 sigma only about 5% of the time, so the expected worst sample (about 2.2 sigma) passes even where the range is short, and both of its corners were at the low-code end.
+     - moderate
+     - The study runs at ss_wcs and ff_bcs, and two fixed dies with every budgeted offset and mirror ratio at +3 sigma and at -3 sigma must each trim to 1.5% with a bracketed code there. The study is a score and the fixed dies are the gate.
+     - Not built yet: the fixed-die cases of the osc bench (``pwm800k:spec:period_error*``) and the trim study (``open:study:trim_residual``).
 
 Found while sizing
 ------------------
