@@ -91,9 +91,9 @@ def comp_high(kit, sizes, plan):
     # At rest RAMP lies below VH and DN carries the tail, so DP goes through the second mirror.
     comparator_core(net, plan, "VSS", "VDD", "DP")
     net.section("output stage: OUT is high while O2 is low")
-    # A PMOS on O2 against two bias units trips a threshold below VDD, so O2 falls only that far.
-    net.mos("XMAN1", "NA", "IBN", "VSS", "VSS", "nmos", "bias")
-    net.mos("XMAN2", "NA", "IBN", "VSS", "VSS", "nmos", "bias")
+    # A PMOS on O2 against bias units trips a threshold below VDD, so O2 falls only that far.
+    for index in range(1, plan.sink_units + 1):
+        net.mos(f"XMAN{index}", "NA", "IBN", "VSS", "VSS", "nmos", "bias")
     net.mos("XMAP", "NA", "O2", "VDD", "VDD", "pmos", "first_p")
     net.mos("XMBN", "NB", "NA", "VSS", "VSS", "nmos", "buffer_n")
     net.mos("XMBP", "NB", "NA", "VDD", "VDD", "pmos", "buffer_p")

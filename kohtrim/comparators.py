@@ -37,6 +37,11 @@ class Plan:
         return "pmos" if self.input_kind == "nmos" else "nmos"
 
     @property
+    def sink_units(self):
+        """Bias units that load the first output stage: comp_high's PMOS on O2 works against two."""
+        return 2 if self.input_kind == "nmos" else 0
+
+    @property
     def standing(self):
         return self.bias * self.tail_units
 
@@ -48,7 +53,7 @@ class Plan:
 
 def groups(plan):
     """The biased groups of a comparator at balance with every tail on, for the tables of the tool."""
-    found = [Group(plan.cell, "bias", plan.input_kind, "mirror", 1 + plan.tail_units, plan.bias),
+    found = [Group(plan.cell, "bias", plan.input_kind, "mirror", 1 + plan.tail_units + plan.sink_units, plan.bias),
              Group(plan.cell, "pair", plan.input_kind, "pair", 4, plan.side / 2),
              Group(plan.cell, "load", plan.load_kind, "load", 2 + 2 * plan.copy_units, plan.side),
              Group(plan.cell, "second", plan.input_kind, "mirror", 2, plan.copy_units * plan.side)]
