@@ -31,6 +31,11 @@ def variants(netlists):
                 parameters = {"w": kit.micron_value(device.width_nm), "l": kit.micron_value(device.length_nm),
                               "ng": str(device.fingers)}
                 found[device.cell_name] = (device.pcell, parameters)
+            for passive in subcircuit.passives:
+                parameters = {"w": kit.micron_value(passive.width_nm), "l": kit.micron_value(passive.length_nm)}
+                if passive.model == "rppd":
+                    parameters["b"] = str(passive.bends)
+                found[passive.cell_name] = (passive.pcell, parameters)
     for name, pcell, width, length in kit.tap_tiles():
         found[name] = (pcell, {"w": kit.micron_value(width), "l": kit.micron_value(length)})
     return found

@@ -8,8 +8,11 @@ import kit
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 PARAMETERS = {"w", "l", "ng", "m"}
-# Passive devices are drawn by their own cells and not read here.
-PASSIVES = {"rppd", "cap_cmim"}
+# PASSIVES: model, PCell, terminals and parameters
+PASSIVES = {
+    "rppd": ("rppd", ("plus", "minus", "bulk"), {"w", "l", "b"}),
+    "cap_cmim": ("cmim", ("top", "bottom"), {"w", "l"}),
+}
 
 
 class NetlistError(ValueError):
@@ -43,6 +46,32 @@ class Device:
         return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
 
 
+@dataclass(frozen=True)
+class Passive:
+    """An rppd (b bends, l a segment) or a cap_cmim (top plate first)."""
+
+    name: str
+    nets: tuple
+    model: str
+    width_nm: int
+    length_nm: int
+    bends: int
+    where: str
+
+    @property
+    def pcell(self):
+        return PASSIVES[self.model][0]
+
+    @property
+    def cell_name(self):
+        name = kit.tile_cell_name(self.pcell, self.width_nm, self.length_nm)
+        return f"{name}_b{self.bends}" if self.model == "rppd" else name
+
+    @property
+    def terminals(self):
+        return dict(zip(PASSIVES[self.model][1], self.nets))
+
+
 @dataclass
 class Subcircuit:
     name: str
@@ -52,7 +81,7 @@ class Subcircuit:
     passives: list = field(default_factory=list)
 
     def device(self, name):
-        for device in self.devices:
+        for device in self.devices + self.passives:
             if device.name.lower() == name.lower():
                 return device
         raise NetlistError(f"{self.name} has no device {name}")
@@ -109,6 +138,35 @@ def parse_device(line, where="line"):
     return Device(name, drain, gate, source, bulk, model.lower(), width, length, fingers, multiplier, where)
 
 
+def parse_passive(line, where="line"):
+    """One rppd or cap_cmim line, such as XR A B VSS rppd w=0.5u l=20u b=2."""
+    words = line.split()
+    positional = [word for word in words if "=" not in word]
+    model = positional[-1].lower() if positional else ""
+    if model not in PASSIVES or words[: len(positional)] != positional:
+        raise NetlistError(f"{where}: not a passive line of the form X NETS MODEL w= l= [b=]: {line}")
+    _, terminals, allowed = PASSIVES[model]
+    if len(positional) != len(terminals) + 2:
+        raise NetlistError(f"{where}: {model} takes {len(terminals)} nets: {line}")
+    values = {}
+    for word in words[len(positional):]:
+        key, _, value = word.partition("=")
+        key = key.lower()
+        if key not in allowed or not value or key in values:
+            raise NetlistError(f"{where}: unexpected parameter {word!r}: {line}")
+        values[key] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: no {key}= given: {line}")
+    bends = 0
+    if "b" in values:
+        if not re.fullmatch(r"\d+", values["b"]):
+            raise NetlistError(f"{where}: {values['b']!r} is not a count of bends: {line}")
+        bends = int(values["b"])
+    return Passive(positional[0], tuple(positional[1:-1]), model, nanometres(values["w"], where, line),
+                   nanometres(values["l"], where, line), bends, where)
+
+
 def logical_lines(path):
     """(line number, text) with continuation lines joined and comments dropped."""
     joined = []
@@ -153,7 +211,7 @@ def read_subcircuits(path):
             if words[0][0] in "xX" and len(positional) == len(words) >= 2 and words[-1].lower() not in kit.MOS:
                 current.instances.append((words[0], words[1:-1], words[-1]))
             elif len(positional) >= 2 and positional[-1].lower() in PASSIVES:
-                current.passives.append((words[0], positional[-1].lower(), text))
+                current.passives.append(parse_passive(text, where))
             else:
                 current.devices.append(parse_device(text, where))
     if current:

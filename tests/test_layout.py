@@ -97,7 +97,23 @@ def test_instances_and_passives_are_kept_apart(tmp_path):
     [top] = __import__("netlist").read_subcircuits(path)
     assert [device.name for device in top.devices] == ["XM1"]
     assert top.instances == [("XCORE", ["A", "B", "VSS"], "core")]
-    assert [name for name, _, _ in top.passives] == ["XR", "XC1"]
+    resistor, capacitor = top.passives
+    assert (resistor.name, resistor.terminals, resistor.bends) == ("XR", {"plus": "A", "minus": "B", "bulk": "VSS"}, 2)
+    assert resistor.cell_name == "rppd_w0p5u_l20u_b2"
+    assert (capacitor.name, capacitor.terminals["top"], capacitor.cell_name) == ("XC1", "A", "cmim_w7p25u_l7p25u")
+    assert top.device("xr") is resistor
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XR A B rppd w=0.5u l=20u", "takes 3 nets"),
+    ("XR A B VSS rppd w=0.5u", "no l= given"),
+    ("XR A B VSS rppd w=0.5u l=20u b=two", "not a count of bends"),
+    ("XC1 A VSS cap_cmim w=7.25u l=7.25u b=2", "unexpected parameter"),
+    ("XC1 A VSS cap_cmim w=7.2501u l=7.25u", "off the 5 nm grid"),
+])
+def test_garbled_passive_line_fails(line, message):
+    with pytest.raises(NetlistError, match=message):
+        __import__("netlist").parse_passive(line, "cap_array.spice:4")
 
 
 def test_kit_device_without_sizes_is_not_an_instance():
