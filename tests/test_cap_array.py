@@ -1,0 +1,164 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from spicerun import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+import cap_array  # noqa: E402
+import draw  # noqa: E402
+import layers  # noqa: E402
+from netlist import read_subcircuit  # noqa: E402
+
+NETLIST = ROOT / "netlist/pwm800k/cap_array.spice"
+RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+
+def kit_environment():
+    return dict(os.environ, PDK="ihp-sg13g2",
+                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+
+
+def kit_rule(name):
+    return json.loads((Path(os.environ["PDK_ROOT"]) / RULES).read_text())["drc_rules"][name]
+
+
+# LEAST MIM SPACE
+def mim_boxes(path, cell_name):
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    number, datatype = layers.layer("MIM")
+    flat = cells[cell_name].copy(f"{cell_name}_flat").flatten()
+    return [polygon.bounding_box() for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
+def least_space(boxes):
+    """The least Euclidean distance between any two of the boxes, 0 where they touch or overlap."""
+    if len(boxes) < 2:
+        raise ValueError("a space needs two boxes")
+    least = math.inf
+    for index, ((ax0, ay0), (ax1, ay1)) in enumerate(boxes):
+        for (bx0, by0), (bx1, by1) in boxes[index + 1:]:
+            dx = max(bx0 - ax1, ax0 - bx1, 0)
+            dy = max(by0 - ay1, ay0 - by1, 0)
+            least = min(least, math.hypot(dx, dy))
+    return least
+
+
+@pytest.mark.parametrize("gap, meets", [(0.6, True), (0.595, False)])
+def test_least_space_against_mim_b_in_both_orders(gap, meets):
+    left, right = ((0, 0), (5, 5)), ((5 + gap, 0), (10 + gap, 5))
+    far = ((40, 40), (45, 45))
+    for boxes in ([left, right, far], [far, right, left]):
+        assert (round(least_space(boxes), 6) >= kit_rule("Mim_b")) is meets
+
+
+def test_least_space_is_euclidean_across_a_corner():
+    assert least_space([((0, 0), (1, 1)), ((1.3, 1.4), (2, 2))]) == pytest.approx(0.5)
+
+
+def test_least_space_of_one_box_fails():
+    with pytest.raises(ValueError):
+        least_space([((0, 0), (1, 1))])
+
+
+# LAYOUT
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("devices")
+    shutil.copy(NETLIST, folder)
+    output = folder / "devices.gds"
+    subprocess.run(["klayout", "-zz", "-rd", f"netlists={folder}", "-rd", f"output={output}",
+                    "-r", str(ROOT / "layout/devices.py")], check=True, env=kit_environment(), cwd=ROOT)
+    return output
+
+
+def draw_array(library, output, netlist=NETLIST, script=ROOT / "layout/cap_array.py"):
+    return subprocess.run([sys.executable, str(script), "--library", str(library), "--netlist", str(netlist),
+                           "--output", str(output)], capture_output=True, text=True, env=kit_environment(), cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def array_gds(tmp_path_factory, library):
+    folder = tmp_path_factory.mktemp("cap_array")
+    run = draw_array(library, folder)
+    assert run.returncode == 0, run.stderr
+    return folder / "cap_array.gds"
+
+
+def test_one_placement_per_tile(array_gds):
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(array_gds)).cells}
+    tiles = read_subcircuit(NETLIST).passives
+    references = cells["cap_array"].references
+    assert len(tiles) == 25
+    assert Counter(reference.cell.name for reference in references) == Counter(tile.cell_name for tile in tiles)
+    assert len({tuple(reference.origin) for reference in references}) == 25
+
+
+def test_mim_space_meets_mim_b_with_margin(array_gds):
+    boxes = mim_boxes(array_gds, "cap_array")
+    assert len(boxes) == 25
+    assert least_space(boxes) == pytest.approx(cap_array.MIM_SPACE)
+    assert cap_array.MIM_SPACE >= 2 * kit_rule("Mim_b")
+
+
+def test_ports_are_labelled(array_gds):
+    assert Counter(draw.pin_labels(array_gds, "cap_array")) == Counter(read_subcircuit(NETLIST).ports)
+
+
+# NETLISTS THAT MUST FAIL
+def edited_netlist(tmp_path, edit):
+    lines = NETLIST.read_text().splitlines()
+    path = tmp_path / "cap_array.spice"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def drop_tile(lines):
+    return [line for line in lines if not line.startswith("XC25 ")]
+
+
+def add_tile(lines):
+    extra = next(line for line in lines if line.startswith("XC25 ")).replace("XC25 ", "XC26 ")
+    return lines[:-1] + [extra, lines[-1]]
+
+
+def swap_plates(lines):
+    return [line.replace("XC7 RAMP VSS", "XC7 VSS RAMP") for line in lines]
+
+
+def widen_tile(lines):
+    return [line.replace("w=6.875u l=6.875u", "w=7u l=7u") if line.startswith("XC3 ") else line for line in lines]
+
+
+def repeat_name(lines):
+    return [line.replace("XC9 ", "XC8 ") for line in lines]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (drop_tile, "24 tiles"),
+    (add_tile, "26 tiles"),
+    (swap_plates, "XC7 must have its top plate on RAMP"),
+    (widen_tile, "the tiles differ in size"),
+    (repeat_name, "a tile name repeats"),
+])
+def test_netlist_that_differs_from_the_array_fails(tmp_path, library, edit, message):
+    run = draw_array(library, tmp_path, edited_netlist(tmp_path, edit))
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not (tmp_path / "cap_array.gds").exists()
+
+
+def test_missing_netlist_fails(tmp_path, library):
+    run = draw_array(library, tmp_path, tmp_path / "none.spice")
+    assert run.returncode != 0
+    assert "none.spice is missing" in run.stderr
+    assert not (tmp_path / "cap_array.gds").exists()
