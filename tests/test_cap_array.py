@@ -4,13 +4,14 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from collections import Counter
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from spicerun import ROOT
+from spicerun import ROOT, SimulationError, kit_models, run_deck
 
 sys.path.insert(0, str(ROOT / "layout"))
 
@@ -20,6 +21,8 @@ import layers  # noqa: E402
 from netlist import read_subcircuit  # noqa: E402
 
 NETLIST = ROOT / "netlist/pwm800k/cap_array.spice"
+BENCH = ROOT / "benches/cap_array.sp"
+CASES = ROOT / "tests/cases"
 RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 
@@ -30,6 +33,51 @@ def kit_environment():
 
 def kit_rule(name):
     return json.loads((Path(os.environ["PDK_ROOT"]) / RULES).read_text())["drc_rules"][name]
+
+
+def hand_capacitance_pf(netlist):
+    capacitor = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())["capacitor"]
+    total = 0.0
+    for tile in read_subcircuit(netlist).passives:
+        width, length = tile.width_nm / 1000, tile.length_nm / 1000
+        total += capacitor["area_ff_um2"] * width * length + capacitor["edge_ff_um"] * 2 * (width + length)
+    return total / 1000
+
+
+# BENCH
+@pytest.fixture
+def cap_models(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text(f".lib {kit_models()}/models/cornerCAP.lib cap_typ\n")
+    return path
+
+
+def test_bench_gives_the_hand_value_of_the_tiles(tmp_path, cap_models):
+    figures = run_deck(BENCH, [cap_models, NETLIST], tmp_path / "run")
+    hand = hand_capacitance_pf(NETLIST)
+    assert hand == pytest.approx(1.80, abs=0.005)
+    assert figures["cap_pf"] == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("farads, expected", [("1p", 1.0), ("2p", 2.0)])
+def test_bench_reads_an_ideal_capacitor(tmp_path, farads, expected):
+    cell = tmp_path / "cap_array.spice"
+    cell.write_text((CASES / "ideal_cap_array.spice").read_text().replace(" 1p", f" {farads}"))
+    figures = run_deck(BENCH, [cell], tmp_path / "run")
+    assert figures["cap_pf"] == pytest.approx(expected, rel=0.005)
+
+
+def test_ramp_held_under_vl_gives_no_figure(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(BENCH, [CASES / "leaky_cap_array.spice"], tmp_path)
+
+
+def test_capacitance_row_follows_the_hand_value():
+    rows = tomllib.loads((ROOT / "signoff/pwm800k.toml").read_text())["spec"]
+    row = next(row for row in rows if row["figure"] == "cap_array.cap_pf")
+    hand = hand_capacitance_pf(NETLIST)
+    assert row["min"] == pytest.approx(0.9 * hand, abs=0.001)
+    assert row["max"] == pytest.approx(1.1 * hand + 0.045, abs=0.001)
 
 
 # LEAST MIM SPACE
