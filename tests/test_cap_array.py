@@ -23,6 +23,7 @@ from netlist import read_subcircuit  # noqa: E402
 NETLIST = ROOT / "netlist/pwm800k/cap_array.spice"
 BENCH = ROOT / "benches/cap_array.sp"
 CASES = ROOT / "tests/cases"
+PATCH = ROOT / "tests/faults/cmim_spacing_cut.patch"
 RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 
@@ -160,6 +161,15 @@ def test_mim_space_meets_mim_b_with_margin(array_gds):
 
 def test_ports_are_labelled(array_gds):
     assert Counter(draw.pin_labels(array_gds, "cap_array")) == Counter(read_subcircuit(NETLIST).ports)
+
+
+def test_planted_spacing_cut_breaks_mim_b(tmp_path, library):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
+    run = draw_array(library, tmp_path, script=copy / "layout/cap_array.py")
+    assert run.returncode == 0, run.stderr
+    assert least_space(mim_boxes(tmp_path / "cap_array.gds", "cap_array")) < kit_rule("Mim_b")
 
 
 # NETLISTS THAT MUST FAIL
