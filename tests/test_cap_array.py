@@ -163,13 +163,18 @@ def test_ports_are_labelled(array_gds):
     assert Counter(draw.pin_labels(array_gds, "cap_array")) == Counter(read_subcircuit(NETLIST).ports)
 
 
-def test_planted_spacing_cut_breaks_mim_b(tmp_path, library):
+def test_planted_spacing_cut_breaks_mim_b(tmp_path, library, array_gds):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "layout", copy / "layout")
     subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
     run = draw_array(library, tmp_path, script=copy / "layout/cap_array.py")
     assert run.returncode == 0, run.stderr
-    assert least_space(mim_boxes(tmp_path / "cap_array.gds", "cap_array")) < kit_rule("Mim_b")
+    cut = sorted(mim_boxes(tmp_path / "cap_array.gds", "cap_array"))
+    whole = sorted(mim_boxes(array_gds, "cap_array"))
+    moved = [box for box in cut if box not in whole]
+    assert len(moved) == 1
+    assert least_space(cut) < kit_rule("Mim_b")
+    assert least_space([box for box in cut if box not in moved]) == pytest.approx(cap_array.MIM_SPACE)
 
 
 # NETLISTS THAT MUST FAIL
