@@ -1,0 +1,45 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kohtrim.waves import WaveError, Waves  # noqa: E402
+
+# LIMITS IN PERCENT OF THE OPERATING POINT
+START_LIMIT = 1
+SETTLED_LIMIT = 2
+
+
+def powerup(waves):
+    """Figures of a power-up run: the reference current against its operating-point value."""
+    reference, target = waves["reference"], waves["target"]
+    final = target[0]
+    if final <= 0 or any(value != final for value in target):
+        raise WaveError(f"{waves.name}: the operating-point current must be one positive value, not {final:g}")
+    if abs(reference[0]) > START_LIMIT / 100 * final:
+        raise WaveError(f"{waves.name}: the run starts at {reference[0]:g} uA, not from 0 V on every node")
+    errors = [abs(value / final - 1) * 100 for value in reference]
+    outside = [index for index, error in enumerate(errors) if error >= SETTLED_LIMIT]
+    settled = errors[-1] < SETTLED_LIMIT
+    figures = {"powerup_ok": int(settled), "powerup_error_pct": errors[-1]}
+    if settled:
+        figures["powerup_settle_us"] = waves.time[outside[-1] + 1] * 1e6
+    return figures
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: vi_ref_post.py", file=sys.stderr)
+        return 2
+    try:
+        figures = powerup(Waves.read(Path(os.environ["SIGNOFF_DIR"]) / "powerup.txt"))
+    except (KeyError, WaveError) as error:
+        print(f"vi_ref_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
