@@ -1,10 +1,20 @@
 import os
+import shutil
 import subprocess
 import sys
+from collections import Counter
+from pathlib import Path
 
+import gdstk
 import pytest
 
 from spicerun import ROOT, SimulationError, kit_models, run_deck
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+import draw  # noqa: E402
+import layers  # noqa: E402
+from netlist import read_subcircuit  # noqa: E402
 
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist/pwm800k/vi_ref.spice"
@@ -153,3 +163,96 @@ def test_missing_folder_setting_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
     assert result.returncode == 1
+
+
+# LAYOUT
+def kit_environment():
+    return dict(os.environ, PDK="ihp-sg13g2",
+                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+
+
+@pytest.fixture(scope="module")
+def device_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("devices")
+    (folder / "netlists").mkdir()
+    shutil.copy(NETLIST, folder / "netlists")
+    library = folder / "devices.gds"
+    subprocess.run(["klayout", "-zz", "-rd", f"netlists={folder / 'netlists'}", "-rd", f"output={library}",
+                    "-r", str(ROOT / "layout/devices.py")], check=True, env=kit_environment(), cwd=ROOT)
+    return library
+
+
+def build_layout(library, output, netlist=NETLIST):
+    return subprocess.run([sys.executable, str(ROOT / "layout/vi_ref.py"), "--library", str(library),
+                           "--output", str(output), "--netlist", str(netlist)],
+                          capture_output=True, text=True, env=kit_environment(), cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def layout_gds(tmp_path_factory, device_library):
+    folder = tmp_path_factory.mktemp("layout")
+    run = build_layout(device_library, folder)
+    assert run.returncode == 0, run.stderr
+    return folder / "vi_ref.gds"
+
+
+def flat_boxes(path, name):
+    cell = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "vi_ref").copy("flat")
+    cell.flatten()
+    number, datatype = layers.layer(name)
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
+def test_every_port_has_one_label(layout_gds):
+    assert Counter(draw.pin_labels(layout_gds, "vi_ref")) == Counter(read_subcircuit(NETLIST).ports)
+
+
+def test_resistors_lie_under_extblock_and_outside_nwell(layout_gds):
+    bodies = flat_boxes(layout_gds, "PolyRes")
+    assert bodies
+    bare = gdstk.boolean(bodies, flat_boxes(layout_gds, "EXTBlock"), "not")
+    assert sum(polygon.area() for polygon in bare) < 1e-6
+    assert not gdstk.boolean(bodies, flat_boxes(layout_gds, "NWell"), "and")
+
+
+def test_resistors_sit_in_a_substrate_ring(layout_gds):
+    library = gdstk.read_gds(str(layout_gds))
+    top = next(cell for cell in library.cells if cell.name == "vi_ref")
+    taps = [reference.bounding_box() for reference in top.references if reference.cell.name.startswith("ptap1")]
+    for reference in top.references:
+        if not reference.cell.name.startswith("rppd"):
+            continue
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        gaps = {
+            "left": [x0 - box[1][0] for box in taps if box[1][0] <= x0 and box[0][1] < y1 and box[1][1] > y0],
+            "right": [box[0][0] - x1 for box in taps if box[0][0] >= x1 and box[0][1] < y1 and box[1][1] > y0],
+            "below": [y0 - box[1][1] for box in taps if box[1][1] <= y0 and box[0][0] < x1 and box[1][0] > x0],
+            "above": [box[0][1] - y1 for box in taps if box[0][1] >= y1 and box[0][0] < x1 and box[1][0] > x0],
+        }
+        assert all(gaps.values()), (reference.cell.name, gaps)
+        assert min(min(side) for side in gaps.values()) < 1, reference.cell.name
+
+
+def test_matched_groups_have_a_dummy_at_each_end(layout_gds):
+    top = next(cell for cell in gdstk.read_gds(str(layout_gds)).cells if cell.name == "vi_ref")
+    placed = Counter(reference.cell.name for reference in top.references)
+    circuit = read_subcircuit(NETLIST)
+    for names, copies in ((("XMA1", "XMA2"), 4), (("XMLA", "XMLB"), 4), (("XMR1", "XMR2", "XMR3", "XMR4"), 6)):
+        cell_names = {circuit.device(name).cell_name for name in names}
+        assert len(cell_names) == 1
+        assert placed[cell_names.pop()] == copies
+
+
+def test_layout_without_a_resistor_fails(tmp_path, device_library):
+    netlist = tmp_path / "vi_ref.spice"
+    netlist.write_text("\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith("XR ")) + "\n")
+    run = build_layout(device_library, tmp_path, netlist)
+    assert run.returncode != 0
+    assert "XR" in run.stderr
+    assert not (tmp_path / "vi_ref.gds").exists()
+
+
+def test_layout_without_device_library_fails(tmp_path):
+    run = build_layout(tmp_path / "none.gds", tmp_path)
+    assert run.returncode != 0
+    assert "devices.py" in run.stderr
