@@ -6,12 +6,12 @@ vi_ref bench: reference current, its line change, the amplifier current and a po
 * RESISTOR BY HAND
 * The kit's rppd model widens w by 6 nm in its subcircuit and again by its xw of 6 nm, and each
 * end adds rzspec/w. rsh_rppd is the sheet resistance of the corner's resistor library.
-.param rsheet={rsh_rppd}
-.param rend={35e-6/0.5e-6}
-.param kappa=1.85
 .param rw=0.5u
 .param rl=18.965u
 .param rb=10
+.param rsheet={rsh_rppd}
+.param rend={35e-6/rw}
+.param kappa=1.85
 .param rlength={(rb+1)*rl+(2/kappa*(rw+6n)+0.18u)*rb}
 .param rhand={rsheet*rlength/(rw+12n)+2*rend}
 

@@ -91,7 +91,8 @@ def test_slow_follower_misses_the_powerup(tmp_path, resistors):
 # OFFSET
 def test_offset_bench_reads_a_planted_offset_with_its_sign(tmp_path, resistors):
     nominal = run_deck(BENCHES / "vi_ref_offset.sp", [resistors, NETLIST], tmp_path / "nominal")
-    planted = run_deck(BENCHES / "vi_ref_offset.sp", [resistors, CASES / "vi_ref_offset_5mv.spice"], tmp_path / "planted")
+    planted = run_deck(BENCHES / "vi_ref_offset.sp", [resistors, CASES / "vi_ref_offset_5mv.spice"],
+                       tmp_path / "planted")
     assert planted["offset_mv"] - nominal["offset_mv"] == pytest.approx(-5, abs=0.1)
     assert abs(nominal["offset_mv"]) < 2
 
@@ -245,7 +246,8 @@ def test_matched_groups_have_a_dummy_at_each_end(layout_gds):
 
 def test_layout_without_a_resistor_fails(tmp_path, device_library):
     netlist = tmp_path / "vi_ref.spice"
-    netlist.write_text("\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith("XR ")) + "\n")
+    lines = NETLIST.read_text().splitlines()
+    netlist.write_text("\n".join(line for line in lines if not line.startswith("XR ")) + "\n")
     run = build_layout(device_library, tmp_path, netlist)
     assert run.returncode != 0
     assert "XR" in run.stderr
