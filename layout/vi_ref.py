@@ -28,13 +28,19 @@ GROUP_GAP = 1.5
 MARGIN = 0.3
 RESISTOR_MARGIN = 0.6
 RESISTOR_GAP = 1.2
-# Room left of the tail resistor for the Metal2 riser that takes its far end up to the VDD ring.
+# Room inside the tail resistor's ring for the Metal2 that takes its ends to TAIL and to VDD.
 RISER_ROOM = 1.6
-DIODE_INSET = 1.0
 RING_GAP = 0.5
+# From the tail resistor's ptap ring to the PMOS ring: the ring's NWell reaches 0.62 um past it, and NW.f1
+# asks 0.62 um more to a substrate tie.
+WELL_GAP = 1.5
 GAP = 0.3
+# The VDD rail between the PMOS rows lies this far above the pair's extent.
+TRACK_CLEAR = 0.24
 OFFSET_STEP = 0.05
 OFFSET_RANGE = 6.0
+# Metal2 of the VDD run over the tail resistor's top clears the resistor by this much.
+RUN_CLEAR = 0.5
 
 
 class Layout:
@@ -61,9 +67,13 @@ class Layout:
         copy.cell.library, copy.cell.name, copy.cell.top = self.cell.library, CELL, gdstk.Cell(CELL)
         return copy
 
-    def place(self, name, origin):
+    def place(self, name, corner, rotation=0, mirror=False):
+        """A device turned as given, with the lower left corner of its extent at corner."""
         device = self.circuit.device(name)
-        return self.cell.place(device.cell_name, origin, device=device)
+        library_cell = self.cell.library[device.cell_name]
+        extent = draw.Placed(library_cell, (0, 0), rotation, mirror).extent
+        origin = (draw.snap(corner[0] - extent[0]), draw.snap(corner[1] - extent[1]))
+        return self.cell.place(device.cell_name, origin, rotation, mirror, device)
 
     # ROWS
     def group_cells(self, group):
@@ -161,73 +171,79 @@ def main():
     ntap = kit.TAP_THICKNESS_NM["ntap1"] / 1000
     tile = kit.TILE_LENGTH_NM / 1000
 
-    # RESISTORS
-    # Each has one pad at its lower left and one at its upper right; the upper ones face the channel.
-    (tail_left, tail_low), (tail_right, _) = cell.library[circuit.device("XRT").cell_name].bounding_box()
-    (reference_left, reference_low), _ = cell.library[circuit.device("XR").cell_name].bounding_box()
-    tail = layout.place("XRT", (draw.snap(RISER_ROOM - tail_left), draw.snap(-tail_low)))
-    reference_x = draw.snap(tail.extent[2] + RESISTOR_GAP - reference_left)
-    reference = layout.place("XR", (reference_x, draw.snap(-reference_low)))
-    resistors = draw.union(tail.extent, reference.extent)
-    passive_ring = cell.guard_ring("ptap1", draw.rect(0, resistors[1] - RESISTOR_MARGIN,
-                                                      resistors[2] + RESISTOR_MARGIN, resistors[3] + RESISTOR_MARGIN))
+    # TAIL RESISTOR
+    # Flipped left to right, so that its TAIL end lies at the lower right, toward the channel, and its
+    # VDD end at the upper left.
+    tail = layout.place("XRT", (RESISTOR_MARGIN, 0), 180, True)
+    tail_ring = cell.guard_ring("ptap1", draw.rect(0, tail.extent[1] - RESISTOR_MARGIN, tail.extent[2] + RISER_ROOM,
+                                                   tail.extent[3] + RISER_ROOM))
+    tail_end, supply_end = sorted(tail.strips, key=lambda pad: pad[1])
 
     # NMOS RING
-    # Its top lines up with the resistors' ring, and the two rings' Metal1 meet at its bottom bar.
+    # The loads, the follower and the reference resistor, turned a quarter so that its FB end lies at the
+    # upper left, toward the channel. The ring's bottom lines up with the tail resistor's ring.
     reach = keepout(layout.sketch().row([LOADS, FOLLOWER], 0, 0, "up"))
-    nmos_left = draw.snap(passive_ring.outer[2] + RING_GAP + ptap + MARGIN - reach[0])
-    nmos = layout.row([LOADS, FOLLOWER], nmos_left, draw.snap(passive_ring.inner[3] - MARGIN - reach[3]), "up")
-    tiles = math.ceil((reach[3] - reach[1] + 2 * MARGIN) / tile - 1e-9)
+    nmos_left = draw.snap(tail_ring.outer[2] + RING_GAP + ptap + MARGIN - reach[0])
+    bottom = draw.snap(tail_ring.inner[1])
+    nmos = layout.row([LOADS, FOLLOWER], nmos_left, draw.snap(bottom + MARGIN - reach[1]), "up")
     area = keepout(nmos)
-    ground = cell.guard_ring("ptap1", draw.rect(area[0] - MARGIN, passive_ring.inner[3] - tiles * tile,
-                                                area[2] + MARGIN, passive_ring.inner[3]))
-    if abs(ground.outer[3] - passive_ring.outer[3]) > 1e-6:
-        raise SystemExit(f"{CELL}: the two ptap rings do not line up at the channel")
-    cell.box("Metal1", draw.rect(passive_ring.metal["right"][0], ground.metal["bottom"][1], ground.metal["left"][2],
+    reference = layout.place("XR", (area[2] + RESISTOR_GAP, bottom + RESISTOR_MARGIN), 90)
+    reference_end, ground_end = sorted(reference.strips, key=lambda pad: pad[0])
+    top = max(area[3] + MARGIN, reference.extent[3] + RESISTOR_MARGIN)
+    area = draw.union(area, reference.extent)
+    tiles = math.ceil((top - bottom) / tile - 1e-9)
+    ground = cell.guard_ring("ptap1", draw.rect(area[0] - MARGIN, bottom, area[2] + RESISTOR_MARGIN,
+                                                bottom + tiles * tile))
+    cell.box("Metal1", draw.rect(tail_ring.metal["right"][0], ground.metal["bottom"][1], ground.metal["left"][2],
                                  ground.metal["bottom"][3]))
     loads = named(nmos, "XMLA", "XMLB")
 
     # CHANNEL
-    channel = draw.Channel(cell, draw.snap(passive_ring.outer[3] + GAP), TRACKS)
-    below = -keepout(layout.sketch().row([DIODES], 0, 0, "down"))[1]
-    pmos_edge = draw.snap(channel.top + GAP + ntap + MARGIN + below)
-    tail_pads, reference_pads = resistor_pads(tail), resistor_pads(reference)
+    channel = draw.Channel(cell, draw.snap(ground.outer[3] + GAP), TRACKS)
     bottom_drops = drops_of(nmos, "up", gates=False) + [
-        ("TAIL", draw.centre(tail_pads[1])),
-        ("FB", draw.centre(reference_pads[1])),
+        ("FB", draw.centre(reference_end)),
         ("DA", draw.centre(loads[0].gate_pads[0])),
         ("OUT", named(nmos, "XMF")[0].gate_point()),
     ]
 
     # PMOS RING
-    # The pair is moved along x until no Metal2 drop of it comes too near one from the bottom.
-    diodes = layout.row([DIODES], draw.snap(tail.extent[0] + DIODE_INSET), pmos_edge, "down")
+    # The pair lies next to the channel, about the middle, and the PB diodes beyond it, with a VDD rail between
+    # the rows. The pair is moved along x until no Metal2 drop of it comes too near one from the bottom.
+    below = -keepout(layout.sketch().row([PAIR], 0, 0, "down"))[1]
+    pair_edge = draw.snap(channel.top + GAP + ntap + MARGIN + below)
     pair_width = keepout(layout.sketch().row([PAIR], 0, 0, "down"))[2]
-    start = draw.snap(ground.inner[0] + (ground.inner[2] - ground.inner[0] - pair_width) / 2 - OFFSET_RANGE / 2)
-    start = max(start, draw.snap(keepout(diodes)[2] + GROUP_GAP))
+    diodes_width = keepout(layout.sketch().row([DIODES], 0, 0, "down"))[2]
+    reach = keepout(layout.sketch().row([DIODES], 0, 0, "down"))
+    diodes_left = draw.snap(tail_ring.outer[2] + WELL_GAP + ntap + MARGIN - reach[0])
+    start = draw.snap(diodes_left + (diodes_width - pair_width - OFFSET_RANGE) / 2)
     for step in range(int(OFFSET_RANGE / OFFSET_STEP) + 1):
         pair_left = draw.snap(start + step * OFFSET_STEP)
-        trial = drops_of(layout.sketch().row([PAIR], pair_left, pmos_edge, "down"), "down")
+        trial = drops_of(layout.sketch().row([PAIR], pair_left, pair_edge, "down"), "down")
         if not clashes([metal2_line(net, point, channel.y[net]) for net, point in bottom_drops + trial]):
             break
     else:
         raise SystemExit(f"{CELL}: no place of the pair keeps its Metal2 drops clear of the bottom row's")
-    pair = layout.row([PAIR], pair_left, pmos_edge, "down")
+    pair = layout.row([PAIR], pair_left, pair_edge, "down")
+    rail_y = draw.snap(keepout(pair)[3] + TRACK_CLEAR)
+    diodes = layout.row([DIODES], diodes_left,
+                        draw.snap(rail_y + draw.TRACK_WIDTH / 2 + draw.METAL1_SPACE - reach[1]), "down")
     area = keepout(diodes + pair)
-    supply = cell.guard_ring("ntap1", draw.rect(min(area[0], tail.extent[0]) - MARGIN, area[1] - MARGIN,
-                                                area[2] + MARGIN, area[3] + MARGIN))
+    supply = cell.guard_ring("ntap1", draw.rect(area[0] - MARGIN, area[1] - MARGIN, area[2] + MARGIN,
+                                                area[3] + MARGIN))
     if supply.outer[1] < channel.top + GAP - 1e-6:
         raise SystemExit(f"{CELL}: the PMOS ring reaches into the channel")
+    rail = cell.box("Metal1", draw.rect(supply.metal["left"][0], rail_y - draw.TRACK_WIDTH / 2,
+                                        supply.metal["right"][2], rail_y + draw.TRACK_WIDTH / 2))
 
     # SUPPLY STRAPS AND DUMMIES
-    for row, rail in ((nmos, ground.metal["bottom"]), (diodes + pair, supply.metal["top"])):
+    for row, row_rail in ((nmos, ground.metal["bottom"]), (pair, rail), (diodes, supply.metal["top"])):
         for unit in row:
             if not unit.device:
-                cell.short_dummy(unit, rail)
+                cell.short_dummy(unit, row_rail)
                 continue
             for terminal in "sd":
                 if unit.net(terminal) in SUPPLIES:
-                    cell.strap(unit, terminal, rail)
+                    cell.strap(unit, terminal, row_rail)
 
     # GATES
     references = named(diodes, "XMR1", "XMR2", "XMR3", "XMR4")
@@ -237,26 +253,46 @@ def main():
     layout.bar(loads)
 
     # RESISTOR ENDS
-    # The reference resistor's lower end runs down to the ring; the tail resistor's rises on Metal2 to VDD.
-    low = reference_pads[0]
-    cell.box("Metal1", draw.rect(low[0], passive_ring.metal["bottom"][1], low[2], low[3]))
-    riser_x = draw.snap(tail.extent[0] - RISER_ROOM / 2)
-    pad_x, pad_y = draw.centre(tail_pads[0])
-    rail = supply.metal["bottom"]
-    if not rail[0] + draw.METAL1_VIA_PAD[1] / 2 <= riser_x <= rail[2] - draw.METAL1_VIA_PAD[1] / 2:
-        raise SystemExit(f"{CELL}: the VDD riser at x = {riser_x} misses the PMOS ring")
-    rail_y = draw.centre(rail)[1]
+    # The reference resistor's far end runs down to the ring. The tail resistor's TAIL end rises on Metal2
+    # beside it and crosses its ring into the channel; its VDD end runs over its top into the PMOS ring.
+    cell.box("Metal1", draw.rect(ground_end[0], ground.metal["bottom"][1], ground_end[2], ground_end[3]))
+    half = draw.METAL2_WIDTH / 2
+    riser_x = draw.snap(tail.extent[2] + RISER_ROOM / 2)
+    land_x = draw.snap(tail_ring.outer[2] + RING_GAP)
+    track_y = channel.y["TAIL"]
+    pad_x, pad_y = draw.centre(tail_end)
     cell.via(pad_x, pad_y, metal2="x")
-    cell.box("Metal2", draw.rect(riser_x - draw.METAL2_WIDTH / 2, pad_y - draw.METAL2_WIDTH / 2,
-                                 pad_x, pad_y + draw.METAL2_WIDTH / 2))
-    cell.via(riser_x, rail_y, metal1="x")
-    cell.metal2_vertical(riser_x, pad_y, rail_y)
+    tail_metal = [draw.rect(pad_x, pad_y - half, riser_x + half, pad_y + half),
+                  draw.rect(riser_x - half, pad_y - half, riser_x + half, track_y + half),
+                  draw.rect(riser_x - half, track_y - half, land_x + half, track_y + half)]
+    for box in tail_metal:
+        cell.box("Metal2", box)
+    cell.via(land_x, track_y, metal1="x", metal2="x")
+    channel.reach("TAIL", land_x)
+    pad_x, pad_y = draw.centre(supply_end)
+    run_y = draw.snap(tail.extent[3] + RUN_CLEAR)
+    wall = supply.metal["left"]
+    wall_x = draw.centre(wall)[0]
+    wall_y = draw.snap(min(run_y, wall[3] - draw.METAL1_VIA_PAD[1]))
+    if wall_y < wall[1] + draw.METAL1_VIA_PAD[1]:
+        raise SystemExit(f"{CELL}: the VDD run cannot reach the PMOS ring's side")
+    cell.via(pad_x, pad_y)
+    supply_metal = [draw.rect(pad_x - half, pad_y, pad_x + half, run_y + half),
+                    draw.rect(pad_x - half, run_y - half, wall_x + half, run_y + half),
+                    draw.rect(wall_x - half, wall_y, wall_x + half, run_y + half)]
+    for box in supply_metal:
+        cell.box("Metal2", box)
+    cell.via(wall_x, wall_y)
 
     # DROPS
-    top_drops = drops_of(pair, "down") + [("PB", (draw.centre(references[1].gate_pads[0])[0], draw.centre(bias)[1]))]
-    lines = [metal2_line(net, point, channel.y[net]) for net, point in bottom_drops + top_drops]
-    lines.append(("VDD", draw.rect(riser_x - draw.METAL2_WIDTH / 2, pad_y, riser_x + draw.METAL2_WIDTH / 2, rail_y)))
-    found = clashes(lines)
+    # PB leaves its bar at the first diode's pad that keeps clear of the other drops.
+    fixed = [("TAIL", box) for box in tail_metal] + [("VDD", box) for box in supply_metal]
+    for unit in references:
+        top_drops = drops_of(pair, "down") + [("PB", (draw.centre(unit.gate_pads[0])[0], draw.centre(bias)[1]))]
+        lines = [metal2_line(net, point, channel.y[net]) for net, point in bottom_drops + top_drops] + fixed
+        found = clashes(lines)
+        if not found:
+            break
     if found:
         (first, first_box), (second, second_box) = found[0]
         raise SystemExit(f"{CELL}: Metal2 of {first} and {second} come too near at {first_box} and {second_box}")
@@ -267,9 +303,9 @@ def main():
         raise SystemExit(f"{CELL}: tracks that no device reaches: {sorted(missing)}")
 
     # PORTS
-    left = min(passive_ring.outer[0], supply.outer[0])
+    right = max(ground.outer[2], supply.outer[2])
     for net in INPUTS:
-        cell.label(net, channel.extend(net, left))
+        cell.label(net, channel.extend(net, right))
     channel.draw()
     cell.label("PB", bias)
     for net, bar in (("VSS", ground.metal["bottom"]), ("VDD", supply.metal["top"])):
