@@ -1,5 +1,5 @@
 CONFIG ?= pwm800k
-DRAWN := comp_high comp_low rs_latch
+DRAWN := comp_high comp_low rs_latch ramp_core
 PYTHON ?= python3
 
 export PDK := ihp-sg13g2
