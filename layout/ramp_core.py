@@ -27,6 +27,8 @@ ROW_NETS = ("NS", "PD", "IBP")
 NMOS_SWITCHES = ("XSW2", "XDM1")
 PMOS_GROUP = ("XPS1", "XPD1", "XPD2", "XPS2")
 PMOS_SINGLES = ("XPBH", "XSW1", "XDM2")
+# The one device of the PMOS group whose gate drops to the channel; the bar joins the others.
+GATE_DROP = "XPD2"
 CHANNEL_NETS = ("IM", "IBP", "NS", "PD", "PS", "RAMP", "CHGB", "DIS", "IBN")
 INPUTS = ("IM", "CHGB", "DIS")
 OUTPUTS = ("RAMP", "IBN", "IBP")
@@ -42,7 +44,7 @@ TAP_END_GAP = 0.3
 RISER_PITCH = 0.6
 RISER_CLEAR = 1.0
 METAL2_SPACE = 0.21
-# The PMOS row starts this far right of the NMOS rows, which keeps its drops off the columns of theirs.
+# The PMOS row starts this far right of the bank, so that its switches sit over those of the bank by RAMP.
 PMOS_SHIFT = 50.0
 
 
@@ -85,9 +87,7 @@ class Layout:
 
     def check_devices(self):
         placed = set(NMOS_SWITCHES + PMOS_GROUP + PMOS_SINGLES)
-        for device in self.circuit.devices:
-            if re.fullmatch(r"XM[A-Z]+?\d*[AB]", device.name):
-                placed.add(device.name)
+        placed |= {device.name for stacks in self.stacks.values() for pair in stacks for device in pair}
         differ = {device.name for device in self.circuit.devices} ^ placed
         if differ:
             raise SystemExit(f"{CELL}: the floorplan and the netlist differ in {sorted(differ)}")
@@ -344,7 +344,7 @@ class Layout:
             if net in SUPPLIES:
                 continue
             if terminal == "g":
-                if name in PMOS_GROUP and name != PMOS_GROUP[2]:
+                if name in PMOS_GROUP and name != GATE_DROP:
                     continue
                 self.drop(channel, net, placed.gate_point())
                 continue
