@@ -21,15 +21,18 @@ BANK = [
     ["MS", "MS", "ML", "MS", "MS"],
     ["MS", "MS", "MS", "MS", "MS"],
 ]
-# Drain nets of the bank that run on row tracks, in track order from the pads up.
+# Drain nets of the bank that run on row tracks. NS swings by about a volt at each switch edge, so it runs
+# last, beside the tie row, with a grounded track between it and the others; one more keeps the IM bar
+# clear of them all.
 ROW_NETS = ("NS", "PD", "IBP")
+QUIET_NETS = ("PD", "IBP")
 # Small NMOS beside the top row, and the PMOS row with its matched group between dummies.
 NMOS_SWITCHES = ("XSW2", "XDM1")
 PMOS_GROUP = ("XPS1", "XPD1", "XPD2", "XPS2")
 PMOS_SINGLES = ("XPBH", "XSW1", "XDM2")
 # The one device of the PMOS group whose gate drops to the channel; the bar joins the others.
 GATE_DROP = "XPD2"
-CHANNEL_NETS = ("IM", "IBP", "NS", "PD", "PS", "RAMP", "CHGB", "DIS", "IBN")
+CHANNEL_NETS = ("IM", "IBP", "PD", "IBN", "NS", "PS", "RAMP", "CHGB", "DIS")
 INPUTS = ("IM", "CHGB", "DIS")
 OUTPUTS = ("RAMP", "IBN", "IBP")
 
@@ -208,8 +211,13 @@ class Layout:
         rows, low, tap_rows = [], 0, []
         for index, families in enumerate(BANK):
             row = self.bank_row(families, low, index == len(BANK) - 1)
-            nets = [net for net in ROW_NETS if any(upper.net("d") == net for _, upper in row["stacks"])]
-            row["channel"] = draw.Channel(self.cell, row["top"] + 0.24 - draw.TRACK_WIDTH / 2, nets)
+            nets = {upper.net("d") for _, upper in row["stacks"]}
+            quiet = [net for net in QUIET_NETS if net in nets]
+            tracks = [(), *quiet, *([()] if quiet and "NS" in nets else []), *(["NS"] if "NS" in nets else [])]
+            bottom = draw.snap(row["top"] + 0.24 - draw.TRACK_WIDTH / 2)
+            row["channel"] = draw.Channel(self.cell, bottom, tracks)
+            row["shields"] = [draw.snap(bottom + draw.TRACK_PITCH * (index + 0.5))
+                              for index, track in enumerate(tracks) if track == ()]
             rows.append(row)
             if index == len(BANK) - 1:
                 break
@@ -247,6 +255,10 @@ class Layout:
                 self.cell.top.add(draw.gdstk.Reference(tile, (draw.snap(start + index * length), y)))
             rail = draw.rect(self.ground.metal["left"][0], y + tile_metal[1], self.ground.metal["right"][2], y + tile_metal[3])
             rails.append(self.cell.box("Metal1", rail))
+        for row in rows:
+            for y in row["shields"]:
+                self.cell.box("Metal1", draw.rect(self.ground.metal["left"][0], y - draw.TRACK_WIDTH / 2,
+                                                  self.ground.metal["right"][2], y + draw.TRACK_WIDTH / 2))
 
         # Supplies and dummies
         for row, rail in zip(rows, rails):
