@@ -21,11 +21,12 @@ BANK = [
     ["MS", "MS", "ML", "MS", "MS"],
     ["MS", "MS", "MS", "MS", "MS"],
 ]
-# Drain nets of the bank that run on row tracks. NS swings by about a volt at each switch edge, so it runs
-# last, beside the tie row, with a grounded track between it and the others; one more keeps the IM bar
-# clear of them all.
+# Drain nets of the bank that run on row tracks. NS swings by about a volt at each switch edge and its
+# charge lands on RAMP, so it runs last with a free track on each side, above a grounded track that keeps
+# it off the others; one more grounded track keeps the IM bar clear of them all.
 ROW_NETS = ("NS", "PD", "IBP")
 QUIET_NETS = ("PD", "IBP")
+SHIELD = "shield"
 # Small NMOS beside the top row, and the PMOS row with its matched group between dummies.
 NMOS_SWITCHES = ("XSW2", "XDM1")
 PMOS_GROUP = ("XPS1", "XPD1", "XPD2", "XPS2")
@@ -213,11 +214,13 @@ class Layout:
             row = self.bank_row(families, low, index == len(BANK) - 1)
             nets = {upper.net("d") for _, upper in row["stacks"]}
             quiet = [net for net in QUIET_NETS if net in nets]
-            tracks = [(), *quiet, *([()] if quiet and "NS" in nets else []), *(["NS"] if "NS" in nets else [])]
+            tracks = [SHIELD, *quiet, *([SHIELD] if quiet else [])]
+            if "NS" in nets:
+                tracks += [(), "NS", ()]
             bottom = draw.snap(row["top"] + 0.24 - draw.TRACK_WIDTH / 2)
-            row["channel"] = draw.Channel(self.cell, bottom, tracks)
+            row["channel"] = draw.Channel(self.cell, bottom, [() if track == SHIELD else track for track in tracks])
             row["shields"] = [draw.snap(bottom + draw.TRACK_PITCH * (index + 0.5))
-                              for index, track in enumerate(tracks) if track == ()]
+                              for index, track in enumerate(tracks) if track == SHIELD]
             rows.append(row)
             if index == len(BANK) - 1:
                 break
