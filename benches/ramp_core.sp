@@ -1,8 +1,6 @@
 ramp_core bench: I1 and I2 against RAMP, switch leakage, mirror stage ratios
 .param vdd=3.3
 .param im=4u
-.param vl=0.57
-.param vh=1.72
 
 * WIDTH AND COUNT RATIOS OF THE STAGES
 .param sink_ratio={23*3.11/(4*2.795)}
@@ -12,7 +10,7 @@ ramp_core bench: I1 and I2 against RAMP, switch leakage, mirror stage ratios
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 IIM 0 IM {im}
-VRAMP RAMP 0 {vl}
+VRAMP RAMP 0 0.57
 * comp_high takes IBN into an NMOS diode and comp_low gives IBP from a PMOS diode.
 VIBN IBN 0 0.8
 VIBP IBP 0 {vdd-0.9}
@@ -25,7 +23,7 @@ BDIS DIS 0 V=V(VDD)*V(SELD)
 
 XDUT IM CHGB DIS RAMP IBN IBP VDD VSS ramp_core
 
-VRATIO RATIOS 0 0
+* The control section reads the parameters as node voltages.
 BSINK SINKR 0 V={sink_ratio}
 BLEG LEGR 0 V={leg_ratio}
 BSOURCE SOURCER 0 V={source_ratio}
@@ -69,43 +67,21 @@ let i2_vh = -i(VRAMP) * 1e6
 set i2_vh = "$&i2_vh"
 
 * BOTH SWITCHES OFF: CHGB HIGH, DIS LOW
+* The I1 switch leaks out of RAMP more as RAMP rises and the I2 switch into it less, so the two cannot
+* cancel at both VL and VH.
 alter VSELD dc=0
 alter VRAMP dc=0.57
 op
-let off_vl = abs(i(VRAMP))
-set off_vl = "$&off_vl"
-alter VRAMP dc=1.72
-op
-let off_vh = abs(i(VRAMP))
-set off_vh = "$&off_vh"
-
-* EACH PHASE WITH THE MIRRORS OFF, SO THAT ONLY THE OFF SWITCH AND THE DUMPS REMAIN
-alter IIM dc=0
-alter VSELC dc=0
-alter VRAMP dc=0.57
-op
-let charge_vl = abs(i(VRAMP))
-set charge_vl = "$&charge_vl"
-alter VRAMP dc=1.72
-op
-let charge_vh = abs(i(VRAMP))
-set charge_vh = "$&charge_vh"
-alter VSELC dc=1
-alter VSELD dc=1
-alter VRAMP dc=0.57
-op
-let discharge_vl = abs(i(VRAMP))
-set discharge_vl = "$&discharge_vl"
-alter VRAMP dc=1.72
-op
-let discharge_vh = abs(i(VRAMP))
-set discharge_vh = "$&discharge_vh"
-let leak_vl = max(max($off_vl, $charge_vl), $discharge_vl) * 1e8 / $i1_vl
-let leak_vh = max(max($off_vh, $charge_vh), $discharge_vh) * 1e8 / $i1_vh
+let leak_vl = abs(i(VRAMP)) * 1e8 / $i1_vl
+let ns_off = v(XDUT.NS)
+let ps_off = v(XDUT.PS)
 set leak_vl = "$&leak_vl"
+set ns_off = "$&ns_off"
+set ps_off = "$&ps_off"
+alter VRAMP dc=1.72
+op
+let leak_vh = abs(i(VRAMP)) * 1e8 / $i1_vh
 set leak_vh = "$&leak_vh"
-alter IIM dc=$im_amps
-alter VSELD dc=0
 
 * STAGE RATIOS AT MID-RAMP
 alter VRAMP dc=1.145
@@ -164,6 +140,8 @@ echo "i2_vl_ua = $i2_vl"
 echo "i2_vh_ua = $i2_vh"
 echo "leak_vl_pct = $leak_vl"
 echo "leak_vh_pct = $leak_vh"
+echo "ns_off_v = $ns_off"
+echo "ps_off_v = $ps_off"
 echo "i1_swing_pct = $&i1_swing"
 echo "i2_swing_pct = $&i2_swing"
 echo "pd_leg_ua = $i_pd"

@@ -138,26 +138,20 @@ def test_swing_counts_a_resistor_on_ramp(tmp_path, schematic_tt):
 
 
 # LEAKAGE AGAINST KNOWN RESISTORS ACROSS THE SWITCHES
-# Across the I2 switch, the charge phase puts VDD - RAMP on it; across the I1 switch, the discharge
-# phase puts RAMP on it, with PS held at VSS.
-@pytest.mark.parametrize("across_i2, across_i1, expected", [
-    (100e6, 400e6, (VDD - VL) / 100e6),
-    (400e6, 20e6, VL / 20e6),
-])
-def test_leak_is_the_larger_switch_leak(tmp_path, schematic_tt, across_i2, across_i1, expected):
+# With both switches off, the dump switches hold NS near VDD and PS near VSS, so a resistor across the
+# I2 switch feeds RAMP and one across the I1 switch drains it; either may be the larger.
+@pytest.mark.parametrize("across_i2, across_i1", [(100e6, 400e6), (400e6, 20e6)])
+@pytest.mark.parametrize("ramp, figure, i1", [(VL, "leak_vl_pct", "i1_vl_ua"), (VH, "leak_vh_pct", "i1_vh_ua")])
+def test_leak_is_the_net_current_of_both_switches(tmp_path, across_i2, across_i1, ramp, figure, i1):
     cell = cell_with(tmp_path, [f"RI2 NS RAMP {across_i2:g}", f"RI1 RAMP PS {across_i1:g}"])
     figures = run_deck(BENCH, [cell], tmp_path / "run")
-    assert figures["leak_vl_pct"] == pytest.approx(100 * expected * 1e6 / schematic_tt["i1_vl_ua"], rel=0.02)
+    net = (figures["ns_off_v"] - ramp) / across_i2 - (ramp - figures["ps_off_v"]) / across_i1
+    assert figures[figure] == pytest.approx(100 * abs(net) * 1e6 / figures[i1], rel=0.01)
 
 
-@pytest.mark.parametrize("across_i2, across_i1, expected", [
-    (100e6, 400e6, (VDD - VH) / 100e6),
-    (400e6, 20e6, VH / 20e6),
-])
-def test_leak_at_vh_is_the_larger_switch_leak(tmp_path, schematic_tt, across_i2, across_i1, expected):
-    cell = cell_with(tmp_path, [f"RI2 NS RAMP {across_i2:g}", f"RI1 RAMP PS {across_i1:g}"])
-    figures = run_deck(BENCH, [cell], tmp_path / "run")
-    assert figures["leak_vh_pct"] == pytest.approx(100 * expected * 1e6 / schematic_tt["i1_vh_ua"], rel=0.02)
+def test_dumps_hold_the_switched_nodes_near_the_rails(schematic_tt):
+    assert schematic_tt["ns_off_v"] > VDD - 0.6
+    assert 0 <= schematic_tt["ps_off_v"] < 0.1
 
 
 def test_leak_of_the_drawn_switches_is_far_under_its_row(schematic_tt):
