@@ -1,6 +1,8 @@
 import itertools
 import re
 
+import gdstk
+
 import draw
 import kit
 from netlist import NetlistError, read_subcircuit
@@ -48,6 +50,10 @@ TAP_END_GAP = 0.3
 RISER_PITCH = 0.6
 RISER_CLEAR = 1.0
 METAL2_SPACE = 0.21
+# M1.e asks 0.22 um beside a gate bar, which is wider than 0.3 um.
+TRACK_CLEAR = 0.24
+# 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
+PATCH_LENGTH = 0.45
 # The PMOS row starts this far right of the bank, so that its switches sit over those of the bank by RAMP.
 PMOS_SHIFT = 50.0
 
@@ -149,16 +155,17 @@ class Layout:
     def patch(self, strip, point, direction):
         """Metal1 enough for M1.d where a via lands on a short strip."""
         width = strip[2] - strip[0]
-        if width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1] >= draw.METAL1_AREA:
+        area = width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1]
+        if area >= draw.METAL1_AREA:
             return
         half = draw.METAL1_VIA_PAD[0] / 2
         x = point[0]
         if direction == "up":
-            self.cell.box("Metal1", draw.rect(x - half, strip[3], x + half, strip[3] - 0.45))
+            self.cell.box("Metal1", draw.rect(x - half, strip[3], x + half, strip[3] - PATCH_LENGTH))
         else:
-            self.cell.box("Metal1", draw.rect(x - half, strip[1], x + half, strip[1] + 0.45))
+            self.cell.box("Metal1", draw.rect(x - half, strip[1], x + half, strip[1] + PATCH_LENGTH))
 
-    # NMOS RINGS AND ROWS
+    # NMOS RING AND ROWS
     def bank_row(self, families, low, with_switches):
         """One row of stacks between dummies, active tops in line; returns the row's devices by role."""
         library = self.cell.library
@@ -217,10 +224,10 @@ class Layout:
             tracks = [SHIELD, *quiet, *([SHIELD] if quiet else [])]
             if "NS" in nets:
                 tracks += [(), "NS", ()]
-            bottom = draw.snap(row["top"] + 0.24 - draw.TRACK_WIDTH / 2)
+            bottom = draw.snap(row["top"] + TRACK_CLEAR - draw.TRACK_WIDTH / 2)
             row["channel"] = draw.Channel(self.cell, bottom, [() if track == SHIELD else track for track in tracks])
-            row["shields"] = [draw.snap(bottom + draw.TRACK_PITCH * (index + 0.5))
-                              for index, track in enumerate(tracks) if track == SHIELD]
+            row["shields"] = [draw.snap(bottom + draw.TRACK_PITCH * (slot + 0.5))
+                              for slot, track in enumerate(tracks) if track == SHIELD]
             rows.append(row)
             if index == len(BANK) - 1:
                 break
@@ -241,8 +248,8 @@ class Layout:
         # Risers at the right end
         right = max(row["keepout"][2] for row in rows)
         self.riser_x = {net: draw.snap(right + RISER_CLEAR + index * RISER_PITCH) for index, net in enumerate(ROW_NETS)}
-        keepout = draw.union(*[row["keepout"] for row in rows],
-                             draw.rect(0, 0, self.riser_x[ROW_NETS[-1]] + draw.METAL1_VIA_PAD[1], rows[-1]["channel"].top))
+        risers = draw.rect(0, 0, self.riser_x[ROW_NETS[-1]] + draw.METAL1_VIA_PAD[1], rows[-1]["channel"].top)
+        keepout = draw.union(*[row["keepout"] for row in rows], risers)
         self.ground = self.cell.guard_ring("ptap1", draw.grow(keepout, MARGIN))
 
         # Substrate ties between rows
@@ -255,8 +262,9 @@ class Layout:
         rails = [self.ground.metal["bottom"]]
         for y in tap_rows:
             for index in range(count):
-                self.cell.top.add(draw.gdstk.Reference(tile, (draw.snap(start + index * length), y)))
-            rail = draw.rect(self.ground.metal["left"][0], y + tile_metal[1], self.ground.metal["right"][2], y + tile_metal[3])
+                self.cell.top.add(gdstk.Reference(tile, (draw.snap(start + index * length), y)))
+            rail = draw.rect(self.ground.metal["left"][0], y + tile_metal[1],
+                             self.ground.metal["right"][2], y + tile_metal[3])
             rails.append(self.cell.box("Metal1", rail))
         for row in rows:
             for y in row["shields"]:
