@@ -26,7 +26,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
      - serious
      - The amplifier tail is fed from its own rppd resistor to VDD. A power-up bench starts every node at 0 V, and a nodeset operating point looks for a second solution.
-     - The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD. Nothing simulates a power-up yet: the powerup bench is listed in ``signoff/pending`` as ``open:bench:powerup``, and vi_ref's own bench and layout as ``open:cell:vi_ref``.
+     - In part. The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD, and the drawn vi_ref keeps it. The row ``vi_ref_powerup`` (``benches/vi_ref.sp``) ramps VDD and VL together from 0 V in 1 us with every node at 0 V (uic) on the extracted cell, and the reference current reaches its operating point within 2% at all seven corners. This run cannot find a second solution, because PB starts at 0 V and turns the PMOS devices on, so a tail biased from the reference would start as well. The nodeset search and the power-up of the top cell stay listed in ``signoff/pending`` as ``open:bench:powerup``.
    * - R4
      - The discharge-end delay lengthens the period 12.5 times over, so slow comparators push the slow corner past code 31.
      - serious

@@ -160,7 +160,7 @@ The tool's oscillator transients use Gear integration with reltol 1e-4. With the
 
 ## Layout
 
-`klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV and pmosHV PCells for every size in the netlists that the tool writes to build/netlist/pwm800k, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices in rows and writes build/gds/CELL.gds. rs_latch is drawn by layout/rs_latch.py and both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py. Sizes are read from those netlists, so a change of the sizes file needs no edit of the scripts. `make pwm800k` runs all of them.
+`klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV, pmosHV, rppd (with its bends) and cmim PCells for every size in the netlists that the tool writes to build/netlist/pwm800k, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices and writes build/gds/CELL.gds. rs_latch, ramp_core, cap_array and vi_ref are drawn by scripts of their own in layout/, and both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py. Sizes are read from those netlists, so a change of the sizes file needs no edit of the scripts. `make pwm800k` runs all of them.
 
 - NMOS rows sit in ptap rings and PMOS rows in ntap rings, with the NWell tied to VDD. Signals run on Metal1 tracks in a channel between the rings and reach the devices on Metal2.
 - A ring may hold more than two rows. Only the row next to the channel connects to signal nets, and every row has a rail on its side away from the channel. The local nets of a ring (TAIL, and BT of the comp_low boost tail) run on tracks between its two inner rows, and the bias bars of several rows meet on one Metal2 riser.
@@ -168,13 +168,16 @@ The tool's oscillator transients use Gear integration with reltol 1e-4. With the
 - Every port is labelled on metal in the top cell.
 - The channel tracks are packed by a depth-first search with pruning. The earlier search over every order of the nets ran 7 minutes on the ten channel nets of the new comp_low without an answer.
 
-The cells are extracted with R and C (`parasitics = "rc"`), rs_latch included.
+Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resistance extraction also served cap_array, which has no MOS, so no cell keeps "c". The areas and wiring capacitances below come from the sign-off run of `.ci/run` on the merge of the three new cells.
 
 | cell | area (um^2) | wiring (fF) | devices |
 |---|---|---|---|
 | comp_high | 1506 | 76.3 | 38 and dummies |
 | comp_low | 1466 | 91.6 | 26 and dummies |
 | rs_latch | 660 | 63.4 | 20 |
+| ramp_core | 8838 | 654.0 | 69 and dummies |
+| cap_array | 1792 | 44.4 | 25 cmim tiles |
+| vi_ref | 4499 | 230.0 | 9 MOS and dummies, 2 rppd |
 
 The comparators are two to three times the area of the first ones (747 and 524 um^2), from the offset budget: the comp_low pair alone is 4 x 26/0.75 um, and comp_high has 19 bias-sized units in one row. The first layout of the resized comp_high, with 10 um long tail units in five rows, had 106 fF of wiring and gave 26.1 ns at ss_wcs; shorter units (0.37/2 um at gm/ID 10) in one row took it to 23.5 ns before the output stage was changed.
 
@@ -200,6 +203,68 @@ The comp_low delay spreads by 0.47 ns over all corners (limit 1.5 ns), and it me
 
 The RST bench (benches/comp_low_rst.sp) holds RST high for 2 us with RAMP 50 mV below VL, with DIS fed back to the boost tail. DIS shows no edge at any corner. comp_low then runs on its standing tail and bias alone and draws 2.2 uA, against 30 uA in the row. Released, the latch starts a charge: 50 ns later CHGB is low, CLK high and DIS low at every corner.
 
+## ramp_core
+
+The sizes are those of the Ramp core section. The cell is drawn by layout/ramp_core.py.
+
+- The NMOS bank is six rows of five stacks in one ptap ring. The two devices of a stack sit side by side, and a Metal1 bridge joins the source strip of the upper device to the drain strip of the lower one, so no middle net reaches a routing track. Every device has the same orientation, and every row has a shorted dummy at each end.
+- The master diode stacks sit in rows 2 and 3 at columns 1 and 3, the two I1 leg stacks at (1, 2) and (4, 2), and the comp_low bias stack at (2, 2). The diode and the leg share one centroid, and the centroid of the sink is 0.02 of a row away from it.
+- A row of ptap tiles lies between every two rows. The drains of each row land on tracks beside it, and Metal2 risers at the right end of the rows carry them up to the channel. One Metal2 riser joins the IM bars of all rows. Grounded tracks keep NS away from the IM bar and from the PD tracks.
+- The PMOS row in its ntap ring holds a dummy, XPS1, XPD1, XPD2, XPS2 and a dummy, then XPBH and the switches. The switches of both rings sit at the right end, next to RAMP.
+
+The bench (benches/ramp_core.sp) feeds 4 uA into IM, forces RAMP with a voltage source and drives CHGB and DIS as the latch does. I1 is IM/2 through two stages and I2 is IM x (23 x 3.11)/(4 x 2.795) = 25.59 uA through one. The bounds hold the systematic error of each stage within its 3-sigma mismatch budget of 1.5%, so I1 stays within 1.94 to 2.06 uA and I2 within 25.21 to 25.97 uA. The swing rows take I1 and I2 from 0.524 V (VL less the 46 mV undershoot) to 1.74 V (VH plus the 20 mV overshoot) at VDD 3.0 V. A VDD step of 0.6 V moves the drain-source voltage of the I1 source as 0.6 V of RAMP would, so a change of x% over the 1.216 V swing moves the charge time, 92% of the period, by 0.45x%. Half of the 1% line budget then allows 1.1%. I2 takes the same bound, which a sink that left saturation at the trough would exceed many times over. The leakage is the current into RAMP with both switches off, bounded by a tenth of the 0.27% that the trim leaves to the period row. Each mirror stage is printed as 100 times its current ratio over the width and count ratio, so the sigma of 40 samples is in percent of the mean.
+
+Extracted netlist at the seven corners (3.3 V, 27 C, the swing rows at 3.0 V), from the sign-off run of `.ci/run` on the merge of the three new cells. The cell holds no rppd or cmim, so ss_bcs equals ss_wcs and ff_wcs equals ff_bcs.
+
+| figure | tt | ss_wcs | ff_bcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|
+| I1 at VL (uA) | 2.0121 | 2.0106 | 2.0138 | 2.0122 | 2.0121 | 1.94 to 2.06 |
+| I1 at VH (uA) | 2.0114 | 2.0100 | 2.0129 | 2.0113 | 2.0114 | 1.94 to 2.06 |
+| I2 at VL (uA) | 25.680 | 25.669 | 25.692 | 25.675 | 25.686 | 25.21 to 25.97 |
+| I2 at VH (uA) | 25.837 | 25.825 | 25.851 | 25.831 | 25.844 | 25.21 to 25.97 |
+| I1 change over the swing (%) | 0.060 | 0.052 | 0.069 | 0.064 | 0.056 | 1.1 |
+| I2 change over the swing (%) | 0.669 | 0.660 | 0.677 | 0.665 | 0.674 | 1.1 |
+| leakage at VL (% of I1) | 6.1e-7 | 9.1e-8 | 1.4e-5 | 2.8e-6 | 1.4e-7 | 0.027 |
+| leakage at VH (% of I1) | 6.6e-8 | 7.7e-8 | 1.2e-7 | 5.5e-8 | 6.6e-8 | 0.027 |
+
+Over 40 mismatch samples at tt the stage ratios have a sigma of 0.319% (IM to the I2 sink), 0.405% (IM to the I1 leg) and 0.350% (the PMOS diode to the I1 source), against 0.5% a stage. The leg stage has the least margin. A run of 300 samples of the extracted cell at tt (`signoff sim signoff/pwm800k.toml ramp_core --samples 300`, during the layout work) gave 0.46% for it, so a 40-sample draw can come near the row when the extracted devices are ordered differently. The unit tests compare I1, I2 and the leg current on the schematic at tt with IM times the ratios read from the netlist, within 2%.
+
+The extracted NS carries about 130 fF, of which 97.5 fF is wiring, and it sits near VDD - 0.45 V while the dump switch holds it during the charge. In a transient run outside the benches during the layout work (tt, the extracted cell, an ideal 2 pF on RAMP, ideal switch drives and 4 uA into IM), RAMP rose by 58 mV in the 2 ns after DIS rose, against 6 mV on the schematic, and the discharge ended 84 mV higher. This kick lowers the trough and raises the ramp amplitude in the oscillator, where the ramp_pp and discharge_time rows of the osc bench will hold it. Dumping NS nearer to VH would reduce it, and it is left for the top cell.
+
+## cap_array
+
+cap_array is drawn by layout/cap_array.py as a 5 by 5 array of the kit's cmim PCell, one placement for each tile of the netlist. The MIM plates are 1.2 um apart, twice Mim.b. At that pitch the Metal5 bottom plates of the PCells meet, and one Metal5 sheet under the whole array carries VSS. The TopMetal1 top plates are 1.775 um apart, above TM1.b (1.64 um), and every plate is strapped to each of its neighbours by TopMetal1 2 um wide. A tile at the edge differs from an inner one only in its number of straps. The array is one capacitor with nothing to match inside it, so it has no ring of dummy tiles.
+
+The bench (benches/cap_array.sp) charges RAMP from an ideal 2 uA source and takes the capacitance as I x dt/dV between VL and VH. The hand value is 25 x (1.5 fF/um^2 x 6.875^2 um^2 + 0.04 fF/um x 27.5 um) = 1.800 pF. The row allows the 10% of the cap_cmim corners either way, and 45 fF (2.5%) of wiring above, so 1.62 to 2.025 pF. On the schematic at tt the bench reads 1.800 pF, and a unit test holds it within 2% of the hand value.
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|---|---|
+| capacitance (pF) | 1.828 | 2.005 | 1.651 | 1.651 | 2.005 | 1.828 | 1.828 | 1.62 to 2.025 |
+
+These are extracted values from the sign-off run of `.ci/run` on the merge of the three new cells. Extraction adds 28 fF on RAMP at tt (21.7 fF to VSS and 6.6 fF to the substrate), 1.6% of the tiles. The configuration counts no wiring on RAMP, so this 1.6% is not budgeted yet. The kit scales only the area term with the cap corner, so the extracted corners lie 0.2% inside the 10% of the hand value.
+
+The planted fault cmim_spacing_cut moves the second tile 0.7 um toward the first, which leaves 0.5 um between the two MIM plates. LVS still matches, and DRC fails on Mim.b, as the faults check of the sign-off run shows.
+
+## vi_ref
+
+vi_ref is drawn by layout/vi_ref.py. The tail resistor XRT sits in a ptap ring of its own at the left. To its right, one column holds the NMOS ring with the two diode loads, the follower and the reference resistor XR turned by 90 degrees, then the channel, then an ntap ring of two rows: the input pair with its dummies next to the channel, and the four PB diodes with their dummies above it, with a VDD rail between the rows. The pair and the loads are placed side by side by fingers (AABB), each group in one orientation with a dummy at each end. Both resistors are the kit's rppd PCells, which draw their own EXTBlock, and they lie outside every NWell inside a ptap ring, which ties their bulk to VSS.
+
+The bench (benches/vi_ref.sp) measures the reference current with a copy of one PB diode in the testbench, whose drain is held at V(PB), so it carries exactly a quarter of the current at equal gate and drain voltages. The amplifier current is the cell's supply less the reference current. From the kit's rppd model, the effective length of XR is (b + 1) x l + b x (2/1.85 x (w + 6 nm) + 0.18 um) = 215.9 um on a width of 0.512 um, which with the end resistances gives 109.77 kOhm and 5.19 uA at tt. The sizing tool's value of 111.4 kOhm is 1.5% high. The ratio row divides the reference current by VL over this hand resistance at the sheet resistance of each corner, and allows the 0.35% that the 2 mV offset budget takes of VL. The current row allows the rppd corners (4.72 and 5.77 uA) and 1% more at each end. The line row gives the reference a quarter of the 1% period budget from 3.0 V to 3.6 V, and the amplifier row holds the 2 uA of the supply table at every corner.
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|---|---|
+| reference current (uA) | 5.185 | 4.715 | 5.761 | 5.761 | 4.715 | 5.185 | 5.185 | 4.674 to 5.826 |
+| against VL/R by hand | 0.9986 | 0.9986 | 0.9986 | 0.9986 | 0.9986 | 0.9986 | 0.9986 | 0.9965 to 1.0035 |
+| change from 3.0 to 3.6 V (%) | 0.017 | 0.016 | 0.023 | 0.019 | 0.018 | 0.020 | 0.018 | -0.25 to 0.25 |
+| amplifier supply (uA) | 1.500 | 1.320 | 1.719 | 1.602 | 1.416 | 1.526 | 1.473 | 2 |
+| power-up reaches the current | yes | yes | yes | yes | yes | yes | yes | yes |
+
+These are extracted values from the sign-off run of `.ci/run` on the merge of the three new cells. Over 40 mismatch samples at tt, the amplifier offset V(FB) - V(VL) has a sigma of 1.34 mV (row 2 mV) and a mean of -0.39 mV. During the layout work, the sigma of the same bench moved between 1.34 and 1.60 mV with the device order of three layouts, and runs of 300 samples at tt (`signoff sim signoff/pwm800k.toml vi_ref_offset --samples 300`, with and without `--schematic`) gave 1.62 mV extracted and 1.72 mV on the schematic, so the margin is about 15%. The unit tests hold the reference current within 0.5% of VL/R by hand on the schematic at tt and the amplifier current within 1% of (VDD - V(TAIL))/R_T.
+
+The power-up run ramps VDD and VL together from 0 V in 1 us with every node at 0 V (uic), and the reference current comes within 2% of its operating point at every corner by the end of the 20 us run. This run cannot show that no second solution exists. With every node at 0 V, PB also starts at 0 V and turns the PMOS devices on, so a tail biased from the reference itself would start here as well. The nodeset search for a zero-current solution comes with the powerup bench of the top cell.
+
+The reference current of 5.19 uA at tt is 4% above the 5 uA of the plan's supply table. The 20% branch margin of the configuration covers it.
+
 ## Crossings
 
 The four cell benches were run once on the extracted netlists at ss_wcs, at -40 C and 125 C, with VDD at 3.0 V:
@@ -217,3 +282,25 @@ The four cell benches were run once on the extracted netlists at ss_wcs, at -40 
 | rs_latch S to DIS (ns) | 0.42 | 0.56 | 1 |
 
 Two budgets are missed at 125 C and 3.0 V, which the rows at 27 C do not hold. comp_high is 0.9 ns over 20 ns. comp_low draws 7.8 uA over the cycle: hot, the RAMP-side input devices still conduct with RAMP 0.43 V above VL (1.1 uA each in an operating point at ss, 3.0 V and RAMP at 1.0 V, against 2 nA at 27 C), and this current is copied into both output branches while the boost tail is on. The function rows of comp_low and of rs_latch hold at both points. The other crossings of the plan (ss_wcs at 125 C and 3.3 V, ff_bcs at 125 C and 3.0 V, and the slow power-up) belong to the oscillator and were not run on these cells.
+
+The benches of the three new cells were run the same way on the extracted netlists at ss_wcs, with VDD at 3.0 V where the bench uses it:
+
+    signoff sim signoff/pwm800k.toml ramp_core vi_ref --corner ss_wcs --at temp=-40,125 --at vdd=3.0
+    signoff sim signoff/pwm800k.toml cap_array --corner ss_wcs --at temp=-40,125
+
+| figure | -40 C | 125 C | bounds at 27 C |
+|---|---|---|---|
+| I1 at VL, VH (uA) | 2.008, 2.008 | 2.008, 2.007 | 1.94 to 2.06 |
+| I2 at VL, VH (uA) | 25.68, 25.85 | 25.64, 25.79 | 25.21 to 25.97 |
+| I1, I2 change over the swing (%) | 0.047, 0.707 | 0.061, 0.734 | 1.1 |
+| leakage at VL, VH (% of I1) | 6.5e-8, 5.0e-8 | 2.8e-4, 1.7e-4 | 0.027 |
+| stage sigma, sink, leg, source (%, 40 samples) | 0.349, 0.444, 0.395 | 0.258, 0.324, 0.284 | 0.5 |
+| reference current (uA) | 4.760 | 4.620 | 4.674 to 5.826 |
+| reference against VL/R at 27 C | 1.0083 | 0.9785 | 0.9965 to 1.0035 |
+| reference change from 3.0 to 3.6 V (%) | 0.012 | 0.029 | -0.25 to 0.25 |
+| amplifier supply (uA) | 1.090 | 1.163 | 2 |
+| power-up reaches the current | yes | yes | yes |
+| cap_array capacitance (pF) | 2.005 | 2.006 | 1.62 to 2.025 |
+
+The reference current follows the rppd temperature coefficients (170 ppm/K and 0.4 ppm/K^2), which make R about 2% higher at 125 C and 1% lower at -40 C. That puts the current 1.2% under the lower bound of the 27 C row at ss_wcs and 125 C, and moves the ratio to the 27 C hand value by the same amount. Both are the R·C drift of the plan's "Supply and temperature", which the trim does not follow and the temp_drift row of the osc bench will hold. The leg stage of ramp_core reaches 0.444% at -40 C, which is its least margin of all the runs.
+
