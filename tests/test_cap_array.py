@@ -12,6 +12,7 @@ import gdstk
 import pytest
 
 from spicerun import ROOT, SimulationError, kit_models, run_deck
+from layoutrun import kit_environment
 
 sys.path.insert(0, str(ROOT / "layout"))
 
@@ -25,11 +26,6 @@ BENCH = ROOT / "benches/cap_array.sp"
 CASES = ROOT / "tests/cases"
 PATCH = ROOT / "tests/faults/cmim_spacing_cut.patch"
 RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-
-
-def kit_environment():
-    return dict(os.environ, PDK="ihp-sg13g2",
-                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
 
 
 def kit_rule(name):
@@ -120,25 +116,15 @@ def test_least_space_of_one_box_fails():
 
 
 # LAYOUT
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
-    shutil.copy(NETLIST, folder)
-    output = folder / "devices.gds"
-    subprocess.run(["klayout", "-zz", "-rd", f"netlists={folder}", "-rd", f"output={output}",
-                    "-r", str(ROOT / "layout/devices.py")], check=True, env=kit_environment(), cwd=ROOT)
-    return output
-
-
-def draw_array(library, output, netlist=NETLIST, script=ROOT / "layout/cap_array.py"):
-    return subprocess.run([sys.executable, str(script), "--library", str(library), "--netlist", str(netlist),
+def draw_array(device_library, output, netlist=NETLIST, script=ROOT / "layout/cap_array.py"):
+    return subprocess.run([sys.executable, str(script), "--library", str(device_library), "--netlist", str(netlist),
                            "--output", str(output)], capture_output=True, text=True, env=kit_environment(), cwd=ROOT)
 
 
 @pytest.fixture(scope="module")
-def array_gds(tmp_path_factory, library):
+def array_gds(tmp_path_factory, device_library):
     folder = tmp_path_factory.mktemp("cap_array")
-    run = draw_array(library, folder)
+    run = draw_array(device_library, folder)
     assert run.returncode == 0, run.stderr
     return folder / "cap_array.gds"
 
@@ -163,11 +149,11 @@ def test_ports_are_labelled(array_gds):
     assert Counter(draw.pin_labels(array_gds, "cap_array")) == Counter(read_subcircuit(NETLIST).ports)
 
 
-def test_planted_spacing_cut_breaks_mim_b(tmp_path, library, array_gds):
+def test_planted_spacing_cut_breaks_mim_b(tmp_path, device_library, array_gds):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "layout", copy / "layout")
     subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
-    run = draw_array(library, tmp_path, script=copy / "layout/cap_array.py")
+    run = draw_array(device_library, tmp_path, script=copy / "layout/cap_array.py")
     assert run.returncode == 0, run.stderr
     cut = sorted(mim_boxes(tmp_path / "cap_array.gds", "cap_array"))
     whole = sorted(mim_boxes(array_gds, "cap_array"))
@@ -213,15 +199,15 @@ def repeat_name(lines):
     (widen_tile, "the tiles differ in size"),
     (repeat_name, "a tile name repeats"),
 ])
-def test_netlist_that_differs_from_the_array_fails(tmp_path, library, edit, message):
-    run = draw_array(library, tmp_path, edited_netlist(tmp_path, edit))
+def test_netlist_that_differs_from_the_array_fails(tmp_path, device_library, edit, message):
+    run = draw_array(device_library, tmp_path, edited_netlist(tmp_path, edit))
     assert run.returncode != 0
     assert message in run.stderr
     assert not (tmp_path / "cap_array.gds").exists()
 
 
-def test_missing_netlist_fails(tmp_path, library):
-    run = draw_array(library, tmp_path, tmp_path / "none.spice")
+def test_missing_netlist_fails(tmp_path, device_library):
+    run = draw_array(device_library, tmp_path, tmp_path / "none.spice")
     assert run.returncode != 0
     assert "none.spice is missing" in run.stderr
     assert not (tmp_path / "cap_array.gds").exists()

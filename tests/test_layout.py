@@ -10,6 +10,8 @@ from types import SimpleNamespace
 import gdstk
 import pytest
 
+from layoutrun import kit_environment
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
@@ -127,19 +129,6 @@ def test_unknown_device_fails():
 
 
 # RS_LATCH PORTS
-def kit_environment():
-    return dict(os.environ, PDK="ihp-sg13g2",
-                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-
-
-@pytest.fixture(scope="module")
-def device_library(tmp_path_factory):
-    library = tmp_path_factory.mktemp("devices") / "devices.gds"
-    subprocess.run(["klayout", "-zz", "-rd", f"output={library}", "-r", str(ROOT / "layout/devices.py")],
-                   check=True, env=kit_environment(), cwd=ROOT)
-    return library
-
-
 def run_device_script(netlists, output):
     return subprocess.run(["klayout", "-zz", "-rd", f"netlists={netlists}", "-rd", f"output={output}",
                            "-r", str(ROOT / "layout/devices.py")], capture_output=True, text=True,

@@ -1,14 +1,13 @@
-import os
 import re
 import subprocess
 import sys
 from collections import Counter
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from spicerun import ROOT, SimulationError, run_deck
+from layoutrun import kit_environment
 
 sys.path.insert(0, str(ROOT / "layout"))
 
@@ -188,19 +187,6 @@ def test_open_i1_switch_fails_the_i1_rows(tmp_path):
 
 
 # LAYOUT SCRIPT
-def kit_environment():
-    return dict(os.environ, PDK="ihp-sg13g2",
-                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-
-
-@pytest.fixture(scope="module")
-def device_library(tmp_path_factory):
-    library = tmp_path_factory.mktemp("devices") / "devices.gds"
-    subprocess.run(["klayout", "-zz", "-rd", f"output={library}", "-r", str(ROOT / "layout/devices.py")],
-                   check=True, env=kit_environment(), cwd=ROOT)
-    return library
-
-
 def build(library, output, netlist=CELL):
     command = [sys.executable, str(ROOT / "layout/ramp_core.py"), "--library", str(library),
                "--output", str(output), "--netlist", str(netlist)]

@@ -1,14 +1,13 @@
 import os
-import shutil
 import subprocess
 import sys
 from collections import Counter
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from spicerun import ROOT, SimulationError, kit_models, run_deck
+from layoutrun import kit_environment
 
 sys.path.insert(0, str(ROOT / "layout"))
 
@@ -167,22 +166,6 @@ def test_missing_folder_setting_fails(tmp_path):
 
 
 # LAYOUT
-def kit_environment():
-    return dict(os.environ, PDK="ihp-sg13g2",
-                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-
-
-@pytest.fixture(scope="module")
-def device_library(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
-    (folder / "netlists").mkdir()
-    shutil.copy(NETLIST, folder / "netlists")
-    library = folder / "devices.gds"
-    subprocess.run(["klayout", "-zz", "-rd", f"netlists={folder / 'netlists'}", "-rd", f"output={library}",
-                    "-r", str(ROOT / "layout/devices.py")], check=True, env=kit_environment(), cwd=ROOT)
-    return library
-
-
 def build_layout(library, output, netlist=NETLIST):
     return subprocess.run([sys.executable, str(ROOT / "layout/vi_ref.py"), "--library", str(library),
                            "--output", str(output), "--netlist", str(netlist)],
