@@ -300,7 +300,7 @@ class Comparator:
             cell.box("Metal1", draw.union(*pads))
             diodes = [placed for placed in run if placed.net("d") == placed.net("g")]
             for placed in diodes:
-                self.tie_diode(placed)
+                self.cell.tie_diode(placed)
             net = run[0].net("g")
             if net == self.plan.bias:
                 self.bias_bars.append((draw.union(*pads), pads))
@@ -424,14 +424,6 @@ class Comparator:
             band = low, pad[3]
         self.cell.box("Metal1", draw.rect(strip[0], low, strip[2], high))
         self.cell.box("Metal1", draw.rect(left, band[0], right, band[1]))
-
-    def tie_diode(self, placed):
-        """Drain strips joined on Metal1 to the gate pad beyond them."""
-        pad = placed.gate_pads[0]
-        overlap = draw.METAL1_VIA_PAD[1]
-        for strip in placed.strips_of("d"):
-            low, high = (strip[3] - overlap, pad[3]) if pad[1] > strip[3] else (pad[1], strip[1] + overlap)
-            self.cell.box("Metal1", draw.rect(min(pad[0], strip[0]), low, max(pad[2], strip[2]), high))
 
     def join_bias(self):
         """A Metal2 riser through the bias bars of several rows, at a gate pad that every bar covers and that

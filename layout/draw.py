@@ -250,6 +250,14 @@ class Cell:
         for strip in placed.strips_of(terminal):
             self.box("Metal1", rect(strip[0], min(strip[1], rail[1]), strip[2], max(strip[3], rail[3])))
 
+    def tie_diode(self, placed):
+        """Drain strips joined on Metal1 to the gate pad beyond them."""
+        pad = placed.gate_pads[0]
+        overlap = METAL1_VIA_PAD[1]
+        for strip in placed.strips_of("d"):
+            low, high = (strip[3] - overlap, pad[3]) if pad[1] > strip[3] else (pad[1], strip[1] + overlap)
+            self.box("Metal1", rect(min(pad[0], strip[0]), low, max(pad[2], strip[2]), high))
+
     def short_dummy(self, placed, rail):
         """Gate, source and drain of a dummy joined and run to a rail."""
         rail_above = rail[1] > placed.activ[3]

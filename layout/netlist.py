@@ -106,6 +106,21 @@ def whole_number(text, where, line):
     return int(text)
 
 
+def parameters(words, allowed, where, line):
+    """The key=value words of a line by lower-case key; w and l must be among them."""
+    values = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        key = key.lower()
+        if key not in allowed or not value or key in values:
+            raise NetlistError(f"{where}: unexpected parameter {word!r}: {line}")
+        values[key] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: no {key}= given: {line}")
+    return values
+
+
 def parse_device(line, where="line"):
     """One MOS line, such as XM1 D G S B sg13_hv_nmos w=1u l=0.45u ng=1."""
     words = line.split()
@@ -116,16 +131,7 @@ def parse_device(line, where="line"):
     name, drain, gate, source, bulk, model = positional
     if model.lower() not in kit.MOS:
         raise NetlistError(f"{where}: unknown device {model}: {line}")
-    values = {}
-    for word in named:
-        key, _, value = word.partition("=")
-        key = key.lower()
-        if key not in PARAMETERS or not value or key in values:
-            raise NetlistError(f"{where}: unexpected parameter {word!r}: {line}")
-        values[key] = value
-    for key in ("w", "l"):
-        if key not in values:
-            raise NetlistError(f"{where}: no {key}= given: {line}")
+    values = parameters(named, PARAMETERS, where, line)
     width = nanometres(values["w"], where, line)
     length = nanometres(values["l"], where, line)
     fingers = whole_number(values.get("ng", "1"), where, line)
@@ -148,16 +154,7 @@ def parse_passive(line, where="line"):
     _, terminals, allowed = PASSIVES[model]
     if len(positional) != len(terminals) + 2:
         raise NetlistError(f"{where}: {model} takes {len(terminals)} nets: {line}")
-    values = {}
-    for word in words[len(positional):]:
-        key, _, value = word.partition("=")
-        key = key.lower()
-        if key not in allowed or not value or key in values:
-            raise NetlistError(f"{where}: unexpected parameter {word!r}: {line}")
-        values[key] = value
-    for key in ("w", "l"):
-        if key not in values:
-            raise NetlistError(f"{where}: no {key}= given: {line}")
+    values = parameters(words[len(positional):], allowed, where, line)
     bends = 0
     if "b" in values:
         if not re.fullmatch(r"\d+", values["b"]):

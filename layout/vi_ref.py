@@ -109,13 +109,6 @@ class Layout:
         """One Metal1 bar over the gate pads of neighbours that share a gate net."""
         return self.cell.box("Metal1", draw.union(*[pad for unit in units for pad in unit.gate_pads]))
 
-    def tie_diode(self, unit):
-        pad = unit.gate_pads[0]
-        overlap = draw.METAL1_VIA_PAD[1]
-        for strip in unit.strips_of("d"):
-            low, high = (strip[3] - overlap, pad[3]) if pad[1] > strip[3] else (pad[1], strip[1] + overlap)
-            self.cell.box("Metal1", draw.rect(min(pad[0], strip[0]), low, max(pad[2], strip[2]), high))
-
 
 def keepout(row):
     return draw.union(*[unit.extent for unit in row], *[pad for unit in row for pad in unit.gate_pads])
@@ -249,7 +242,7 @@ def main():
     references = named(diodes, "XMR1", "XMR2", "XMR3", "XMR4")
     bias = layout.bar(references)
     for unit in references + named(nmos, "XMLA"):
-        layout.tie_diode(unit)
+        layout.cell.tie_diode(unit)
     layout.bar(loads)
 
     # RESISTOR ENDS
