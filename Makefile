@@ -40,7 +40,7 @@ build/devices/devices.gds: layout/devices.py layout/kit.py layout/netlist.py $(B
 build/gds/%.gds: layout/%.py layout/draw.py build/devices/devices.gds $(BUILT)/.written
 	$(PYTHON) layout/$*.py --netlist $(BUILT)/$*.spice
 
-build/gds/comp_high.gds build/gds/comp_low.gds build/gds/vi_ref.gds: layout/comparator.py
+build/gds/comp_high.gds build/gds/comp_low.gds: layout/comparator.py
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -rxX tests

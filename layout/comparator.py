@@ -20,11 +20,9 @@ TRACK_SPACE = 0.25
 # M1.e asks 0.22 um beside a gate bar, which is wider than 0.3 um.
 TRACK_CLEAR = 0.24
 PAD_REACH = draw.METAL1_SPACE + draw.GATE_PAD[1]
-METAL2_SPACE = 0.21
+METAL2_SPACE = draw.METAL2_SPACE
 LINE_PITCH = draw.METAL2_WIDTH + METAL2_SPACE
 PAD_PITCH = draw.METAL2_VIA_PAD[1] + METAL2_SPACE
-# 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
-PATCH_LENGTH = 0.45
 FAST_WEIGHT = 4
 # Beyond this a gate drop gains little by going farther from its neighbours.
 GATE_REACH = 1.2
@@ -159,11 +157,6 @@ def drop_boxes(drop, track, lift=0):
     return line, draw.around(x, track, half_width, half_height)
 
 
-def too_close(a, b):
-    return (max(a[0], b[0]) - min(a[2], b[2]) < METAL2_SPACE - 1e-6
-            and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6)
-
-
 class Comparator:
     def __init__(self, floorplan, options):
         self.plan = floorplan
@@ -205,7 +198,7 @@ class Comparator:
     def place_row(self, row, left, low):
         """Lowest Metal1 at y = low; the active edges toward the channel in line, so that gate pads line up."""
         library = self.cell.library
-        height = max(max(active_size(library, unit.cell_name)[1] for unit in row.units), PATCH_LENGTH)
+        height = max(max(active_size(library, unit.cell_name)[1] for unit in row.units), draw.PATCH_LENGTH)
         x = left
         for index, unit in enumerate(row.units):
             width, size = active_size(library, unit.cell_name)
@@ -358,7 +351,7 @@ class Comparator:
         for driver, receiver, facing in self.jumps:
             strip, = driver.strips_of("d")
             (x, y), = driver.strip_points("d", facing)
-            self.patch(strip, (x, y), facing)
+            self.cell.patch(strip, (x, y), facing)
             end_x, end_y = self.gate_points[receiver.device.name]
             away = -1 if facing == "up" else 1
             level = draw.snap(y + away * (draw.METAL2_VIA_PAD[1] / 2 + METAL2_SPACE + half))
@@ -368,7 +361,7 @@ class Comparator:
             others = drawn + [draw.rect(drop.point[0] - half, drop.point[1] - draw.METAL2_VIA_PAD[1] / 2,
                                         drop.point[0] + half, self.line_end(drop))
                               for drop in self.drops if drop.net != driver.net("d")]
-            if any(too_close(box, other) for box in boxes for other in others):
+            if any(draw.too_close(box, other) for box in boxes for other in others):
                 raise SystemExit(f"{self.plan.name}: the jumper from {driver.device.name} to {receiver.device.name} "
                                  f"comes too near other Metal2")
             self.cell.via(x, y)
@@ -386,18 +379,8 @@ class Comparator:
     def strip_drops(self, placed, terminal, direction, channel=None):
         """Drops from the ends of a terminal's strips."""
         for strip, point in zip(placed.strips_of(terminal), placed.strip_points(terminal, direction)):
-            self.patch(strip, point, direction)
+            self.cell.patch(strip, point, direction)
             self.drops.append(Drop(placed.net(terminal), point, direction == "up", channel))
-
-    def patch(self, strip, point, direction):
-        """Metal1 enough for M1.d where a via lands on a short strip."""
-        width = strip[2] - strip[0]
-        if width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1] < draw.METAL1_AREA:
-            x, y = point
-            half = draw.METAL1_VIA_PAD[0] / 2
-            end = strip[3] if direction == "up" else strip[1]
-            reach = PATCH_LENGTH if direction == "down" else -PATCH_LENGTH
-            self.cell.box("Metal1", draw.rect(x - half, end, x + half, end + reach))
 
     def check_pair(self, driver, receiver):
         if driver.net("d") != receiver.net("g") or len(driver.strips_of("d")) != 1:
@@ -440,7 +423,7 @@ class Comparator:
         for x in columns:
             riser = draw.rect(x - draw.METAL2_WIDTH / 2, draw.centre(bars[0])[1] - draw.METAL2_VIA_PAD[1] / 2,
                               x + draw.METAL2_WIDTH / 2, draw.centre(bars[-1])[1] + draw.METAL2_VIA_PAD[1] / 2)
-            if any(too_close(riser, other) for other in others):
+            if any(draw.too_close(riser, other) for other in others):
                 continue
             for bar in bars:
                 self.cell.via(x, draw.centre(bar)[1])
@@ -460,7 +443,7 @@ class Comparator:
         for first, second in itertools.combinations(drops, 2):
             if first.net == second.net:
                 continue
-            if any(too_close(box, other) for box in drop_boxes(first, local.y[first.net])
+            if any(draw.too_close(box, other) for box in drop_boxes(first, local.y[first.net])
                    for other in drop_boxes(second, local.y[second.net])):
                 raise SystemExit(f"{self.plan.name}: the local drops of {first.net} and {second.net} at "
                                  f"x = {first.point[0]} and {second.point[0]} come too near each other")
@@ -551,7 +534,7 @@ class Comparator:
         def clear(packing):
             lift = bottom + pitch * len(packing) - top
             y = {net: bottom + pitch * (index + 0.5) for index, track in enumerate(packing) for net in track}
-            return not any(too_close(box, other) for a, b in pairs
+            return not any(draw.too_close(box, other) for a, b in pairs
                            for box in drop_boxes(a, y[a.net], lift) for other in drop_boxes(b, y[b.net], lift))
 
         best, seen = None, set()

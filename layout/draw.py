@@ -21,6 +21,7 @@ METAL1_AREA = 0.09
 VIA = 0.19
 METAL2_WIDTH = 0.20
 METAL2_AREA = 0.144
+METAL2_SPACE = 0.21
 WELL_OVER_NTAP = 0.62
 OXIDE_OVER_POLY = 0.34
 
@@ -29,6 +30,8 @@ OXIDE_OVER_POLY = 0.34
 GATE_PAD = (0.26, 0.36)
 METAL1_VIA_PAD = (0.21, 0.29)
 METAL2_VIA_PAD = (0.20, 0.29)
+# 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
+PATCH_LENGTH = 0.45
 TRACK_WIDTH = 0.24
 TRACK_PITCH = 0.48
 STUB_PITCH = 0.415
@@ -75,6 +78,12 @@ def spread(device_cell):
     """From the first strip's centre to the last's: the width that the drops of a device take."""
     strips = sorted(shapes(device_cell, "Metal1"))
     return snap((strips[-1][0] + strips[-1][2]) / 2 - (strips[0][0] + strips[0][2]) / 2)
+
+
+def too_close(a, b):
+    """Two Metal2 boxes nearer than METAL2_SPACE in both x and y."""
+    return (max(a[0], b[0]) - min(a[2], b[2]) < METAL2_SPACE - 1e-6
+            and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6)
 
 
 def turn(point, rotation, mirror):
@@ -249,6 +258,16 @@ class Cell:
         """Source or drain strips run straight on Metal1 to a horizontal rail."""
         for strip in placed.strips_of(terminal):
             self.box("Metal1", rect(strip[0], min(strip[1], rail[1]), strip[2], max(strip[3], rail[3])))
+
+    def patch(self, strip, point, direction):
+        """Metal1 enough for M1.d where a via lands at the end of a short strip toward direction."""
+        width = strip[2] - strip[0]
+        if width * (strip[3] - strip[1]) + (METAL1_VIA_PAD[0] - width) * METAL1_VIA_PAD[1] < METAL1_AREA:
+            x, y = point
+            half = METAL1_VIA_PAD[0] / 2
+            end = strip[3] if direction == "up" else strip[1]
+            reach = PATCH_LENGTH if direction == "down" else -PATCH_LENGTH
+            self.box("Metal1", rect(x - half, end, x + half, end + reach))
 
     def tie_diode(self, placed):
         """Drain strips joined on Metal1 to the gate pad beyond them."""

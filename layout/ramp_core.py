@@ -49,11 +49,8 @@ TAP_TO_ACTIV = 0.45
 TAP_END_GAP = 0.3
 RISER_PITCH = 0.6
 RISER_CLEAR = 1.0
-METAL2_SPACE = 0.21
 # M1.e asks 0.22 um beside a gate bar, which is wider than 0.3 um.
 TRACK_CLEAR = 0.24
-# 0.45 by 0.21 um of Metal1 meets the 0.09 um2 of M1.d.
-PATCH_LENGTH = 0.45
 # The PMOS row starts this far right of the bank, so that its switches sit over those of the bank by RAMP.
 PMOS_SHIFT = 50.0
 
@@ -133,8 +130,7 @@ class Layout:
         for (net_a, a), (net_b, b) in itertools.combinations(self.metal2, 2):
             if net_a == net_b:
                 continue
-            if (max(a[0], b[0]) - min(a[2], b[2]) < METAL2_SPACE - 1e-6
-                    and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6):
+            if draw.too_close(a, b):
                 raise SystemExit(f"{CELL}: Metal2 of {net_a} at {a} comes too near {net_b} at {b}")
 
     def bridge(self, lower, upper):
@@ -151,19 +147,6 @@ class Layout:
             else:
                 box = draw.rect(strip[0], bar[1], strip[2], strip[1] + draw.METAL1_VIA_PAD[1])
             self.cell.box("Metal1", box)
-
-    def patch(self, strip, point, direction):
-        """Metal1 enough for M1.d where a via lands on a short strip."""
-        width = strip[2] - strip[0]
-        area = width * (strip[3] - strip[1]) + (draw.METAL1_VIA_PAD[0] - width) * draw.METAL1_VIA_PAD[1]
-        if area >= draw.METAL1_AREA:
-            return
-        half = draw.METAL1_VIA_PAD[0] / 2
-        x = point[0]
-        if direction == "up":
-            self.cell.box("Metal1", draw.rect(x - half, strip[3], x + half, strip[3] - PATCH_LENGTH))
-        else:
-            self.cell.box("Metal1", draw.rect(x - half, strip[1], x + half, strip[1] + PATCH_LENGTH))
 
     # NMOS RING AND ROWS
     def bank_row(self, families, low, with_switches):
@@ -374,7 +357,7 @@ class Layout:
             if name in PMOS_GROUP and net == placed.net("g"):
                 continue
             for strip, point in zip(placed.strips_of(terminal), placed.strip_points(terminal, direction)):
-                self.patch(strip, point, direction)
+                self.cell.patch(strip, point, direction)
                 self.drop(channel, net, point)
 
 

@@ -5,7 +5,6 @@ import gdstk
 
 import draw
 import kit
-from comparator import too_close
 from netlist import NetlistError, read_subcircuit
 
 CELL = "vi_ref"
@@ -153,7 +152,7 @@ def metal2_line(net, point, track):
 
 def clashes(lines):
     return [(first, second) for first, second in itertools.combinations(lines, 2)
-            if first[0] != second[0] and too_close(first[1], second[1])]
+            if first[0] != second[0] and draw.too_close(first[1], second[1])]
 
 
 def main():
