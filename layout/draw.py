@@ -86,6 +86,15 @@ def too_close(a, b):
             and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6)
 
 
+def metal2_line(x, y0, y1):
+    """Metal2 between two via centres, long enough for Mn.d."""
+    low, high = min(y0, y1) - METAL2_VIA_PAD[1] / 2, max(y0, y1) + METAL2_VIA_PAD[1] / 2
+    shortfall = METAL2_AREA / METAL2_WIDTH - (high - low)
+    if shortfall > 0:
+        low, high = low - shortfall / 2 - GRID, high + shortfall / 2 + GRID
+    return rect(x - METAL2_WIDTH / 2, low, x + METAL2_WIDTH / 2, high)
+
+
 def turn(point, rotation, mirror):
     x, y = point
     if mirror:
@@ -195,12 +204,7 @@ class Cell:
             self.box(metal, around(x, y, *half))
 
     def metal2_vertical(self, x, y0, y1):
-        """Metal2 between two via centres, long enough for Mn.d."""
-        low, high = min(y0, y1) - METAL2_VIA_PAD[1] / 2, max(y0, y1) + METAL2_VIA_PAD[1] / 2
-        shortfall = METAL2_AREA / METAL2_WIDTH - (high - low)
-        if shortfall > 0:
-            low, high = low - shortfall / 2 - GRID, high + shortfall / 2 + GRID
-        return self.box("Metal2", rect(x - METAL2_WIDTH / 2, low, x + METAL2_WIDTH / 2, high))
+        return self.box("Metal2", metal2_line(x, y0, y1))
 
     # DEVICES
     def place(self, cell_name, origin, rotation=0, mirror=False, device=None):

@@ -141,13 +141,7 @@ def drops_of(units, facing, gates=True):
 
 def metal2_line(net, point, track):
     """The Metal2 that Channel.drop draws from a point to its track, via pads included."""
-    x, y = point
-    half = draw.METAL2_VIA_PAD[1] / 2
-    low, high = min(y, track) - half, max(y, track) + half
-    shortfall = draw.METAL2_AREA / draw.METAL2_WIDTH - (high - low)
-    if shortfall > 0:
-        low, high = low - shortfall / 2 - draw.GRID, high + shortfall / 2 + draw.GRID
-    return net, draw.rect(x - draw.METAL2_WIDTH / 2, low, x + draw.METAL2_WIDTH / 2, high)
+    return net, draw.metal2_line(point[0], point[1], track)
 
 
 def clashes(lines):
