@@ -175,13 +175,25 @@ def ramp_core(kit, sizes, sink_units, master_units, leg_units, pmos_units):
         net.mos(f"XPS{index}", "PS", "PD", "VDD", "VDD", "pmos", "source")
     net.section("comp_high bias")
     net.mos("XPBH", "IBN", "PD", "VDD", "VDD", "pmos", "bias_high")
+    net.section("cascode bias and dump level")
+    # One source unit feeds a stack: the follower's replica on top of the cascode bias diode, so the
+    # dump level LV sits a set step above VCAS and both follow the master current.
+    net.mos("XPV", "VG", "PD", "VDD", "VDD", "pmos", "source")
+    net.mos("XLR", "VG", "VG", "VCAS", "VSS", "nmos", "level_replica")
+    net.mos("XCB", "VCAS", "VCAS", "VSS", "VSS", "nmos", "cascode_bias")
+    net.mos("XCD", "VSS", "VCAS", "VSS", "VSS", "nmos", "cascode_decap")
+    net.mos("XLF", "VDD", "VG", "LV", "VSS", "nmos", "level_follower")
+    net.mos("XLB", "LV", "VCAS", "VSS", "VSS", "nmos", "cascode_bias")
     net.section("switches")
     # Each source is steered, not stopped: a dump switch keeps it in saturation while its ramp switch
     # is open, so no channel charge is pushed onto the shared mirror gates.
     net.mos("XSW1", "RAMP", "CHGB", "PS", "VDD", "pmos", "charge_switch")
     net.mos("XDM1", "PS", "CHGB", "VSS", "VSS", "nmos", "charge_dump")
-    net.mos("XSW2", "RAMP", "DIS", "NS", "VSS", "nmos", "discharge_switch")
-    net.mos("XDM2", "NS", "DIS", "VDD", "VDD", "pmos", "discharge_dump")
+    # The cascode holds the long NS route still; only the short node NX between it and the switch
+    # moves, and it is dumped to LV below the peak, so RAMP takes no charge when DIS rises.
+    net.mos("XMC", "NX", "VCAS", "NS", "VSS", "nmos", "cascode")
+    net.mos("XSW2", "RAMP", "DIS", "NX", "VSS", "nmos", "discharge_switch")
+    net.mos("XDM2", "NX", "DIS", "LV", "LV", "pmos", "discharge_dump")
     return net.text()
 
 

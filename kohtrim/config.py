@@ -77,7 +77,10 @@ class Config:
 
         self.design = {key: self.number(f"design.{key}", low=0) for key in (
             "mirror_gm_id", "pair_gm_id", "load_gm_id", "follower_gm_id", "switch_drop_mv", "dump_drop_v",
-            "resistor_width_um", "resistor_segment_um", "tail_resistor_segment_um", "design_vds")}
+            "resistor_width_um", "resistor_segment_um", "tail_resistor_segment_um", "design_vds",
+            "cascode_gm_id", "cascode_gate_v", "level_v", "level_drop_mv", "cascode_decap_um2")}
+        if self.design["level_v"] <= self.design["cascode_gate_v"]:
+            raise ConfigError(f"{self.path}: design.level_v must lie above design.cascode_gate_v")
 
         self.comparators = self.read_comparators()
 

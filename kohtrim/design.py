@@ -15,6 +15,7 @@ REFERENCE_UNITS = 4
 LONGEST_STACK = 4
 FINGER_UM = 10.0
 LEAST_WIDTH_UM = 0.3
+BIAS_WIDTH_UM = 0.5
 
 
 @dataclass
@@ -47,6 +48,15 @@ class OperatingPoint:
         ]
 
 
+def code_factor(config, code):
+    """Master current at a trim code over that at the nominal code."""
+    return (config.base_units + code) / (config.base_units + config.nominal_code)
+
+
+def top_code(config):
+    return 2 ** config.bits - 1
+
+
 def operating_point(config):
     capacitance = config.capacitance_pf * 1e-12
     swing = config.vh - config.vl
@@ -77,10 +87,16 @@ class Group:
 
 
 def groups(config, op):
-    """Every sized group of the cells that the tool designs."""
+    """Every sized group of the cells that the tool designs.
+
+    The I2 path below the switch carries the steered I2 at every code, so it is sized for the
+    current of the top code; the bias stack carries one source unit.
+    """
     tile = (op.capacitance - (config.ramp_load_ff + config.comparator_load_ff) * 1e-15) / config.tiles
     if tile <= 0:
         raise DesignError("the loads on RAMP leave no capacitance for the tiles")
+    i2_top = op.i2 * code_factor(config, top_code(config))
+    stack_current = op.i1 / PMOS_UNITS
     return [
         Group("vi_ref", "resistor", "rppd", "resistor", 1, resistance=op.resistor),
         Group("vi_ref", "tail_resistor", "rppd", "resistor", 1, current=op.amplifier),
@@ -92,12 +108,17 @@ def groups(config, op):
         Group("ramp_core", "unit", "nmos", "mirror", MASTER_UNITS + LEG_UNITS, op.unit),
         Group("ramp_core", "sink", "nmos", "mirror", op.sink_units, op.unit),
         Group("ramp_core", "bias_low", "nmos", "mirror", 1, config.comp_low_bias_ua * 1e-6),
-        Group("ramp_core", "source", "pmos", "mirror", 2 * PMOS_UNITS, op.i1 / PMOS_UNITS),
+        Group("ramp_core", "source", "pmos", "mirror", 2 * PMOS_UNITS + 1, op.i1 / PMOS_UNITS),
         Group("ramp_core", "bias_high", "pmos", "mirror", 1, config.comp_high_bias_ua * 1e-6),
         Group("ramp_core", "charge_switch", "pmos", "switch", 1, op.i1),
         Group("ramp_core", "discharge_switch", "nmos", "switch", 1, op.i2),
         Group("ramp_core", "charge_dump", "nmos", "dump", 1, op.i1),
-        Group("ramp_core", "discharge_dump", "pmos", "dump", 1, op.i2),
+        Group("ramp_core", "cascode", "nmos", "cascode", 1, i2_top),
+        Group("ramp_core", "discharge_dump", "pmos", "level_dump", 1, i2_top),
+        Group("ramp_core", "level_follower", "nmos", "level_follower", 1, i2_top),
+        Group("ramp_core", "level_replica", "nmos", "level_replica", 1, stack_current),
+        Group("ramp_core", "cascode_bias", "nmos", "cascode_bias", 2, stack_current),
+        Group("ramp_core", "cascode_decap", "nmos", "decap", 1),
         Group("cap_array", "tile", "cmim", "capacitor", config.tiles, capacitance=tile),
     ]
 
@@ -158,29 +179,52 @@ def square_law(config, op, group, parameters, kit):
     """A first W/L of a MOS group, with L at the kit's least length for switches and 1 um elsewhere."""
     model = kit.nmos if group.kind == "nmos" else kit.pmos
     device = parameters[model]
-    if group.role in ("switch", "dump"):
+    if group.role in SWITCHES:
         drive, drop = switch_drive(config, group)
         ratio = equations.triode_ratio(group.current, device.k_prime, drive - device.vth, drop)
         length = max(kit.least_length_um.values())
         return Proposal(ratio, ratio * length, length, f"linear, {drop * 1e3:g} mV drop")
+    if group.role == "decap":
+        side = math.sqrt(config.design["cascode_decap_um2"])
+        return Proposal(1.0, side, side, "gate area of the VCAS decoupling")
+    if group.role in DIODES:
+        vgs = diode_target(config, group, device.vth + 2 / config.design["follower_gm_id"])
+        ratio = equations.saturated_ratio(group.current, device.k_prime, vgs - device.vth)
+        return Proposal(ratio, ratio * 1.0, 1.0, f"diode at {vgs:.2f} V")
     gm_id = gm_id_target(config, group)
     overdrive = 2 / gm_id
     ratio = equations.saturated_ratio(group.current, device.k_prime, overdrive)
     return Proposal(ratio, ratio * 1.0, 1.0, f"Vov {overdrive * 1e3:.0f} mV from gm/ID {gm_id:g}")
 
 
+SWITCHES = ("switch", "dump", "level_dump")
+DIODES = ("level_replica", "cascode_bias")
+
+
 def switch_drive(config, group):
     """Gate drive and drop of a switch: a ramp switch passes its current with a small drop, a dump
-    switch only has to hold its source far from the rail that stops it."""
+    switch only has to hold its source far from the rail that stops it, and the I2 dump passes the
+    whole steered I2 from LV with its well on LV, so its gate drive is LV itself."""
     if group.role == "dump":
         return config.vdd, config.design["dump_drop_v"]
+    if group.role == "level_dump":
+        return config.design["level_v"], config.design["level_drop_mv"] * 1e-3
     drive = config.vdd if group.kind == "nmos" else config.vh
     return drive, config.design["switch_drop_mv"] * 1e-3
 
 
+def diode_target(config, group, follower_vgs):
+    """Gate voltage of a bias diode: VCAS for the cascode bias, and for the follower's replica the
+    follower's Vgs plus the step from VCAS up to the dump level."""
+    if group.role == "cascode_bias":
+        return config.design["cascode_gate_v"]
+    return follower_vgs + config.design["level_v"] - config.design["cascode_gate_v"]
+
+
 def gm_id_target(config, group):
     return {"mirror": config.design["mirror_gm_id"], "pair": config.design["pair_gm_id"],
-            "load": config.design["load_gm_id"], "follower": config.design["follower_gm_id"]}[group.role]
+            "load": config.design["load_gm_id"], "follower": config.design["follower_gm_id"],
+            "level_follower": config.design["follower_gm_id"], "cascode": config.design["cascode_gm_id"]}[group.role]
 
 
 # STEP 4: REFINEMENT FROM THE TABLES
@@ -241,6 +285,24 @@ def mirror_length(table, gm_id, vds, density_limit, kit_least):
                       f"{density_limit * 1e6:.4f} uA/um2 at gm/ID {gm_id:g}")
 
 
+def diode_size(table, current, vgs, kit_least):
+    """(length, width, stack) of the shortest diode that carries the current at this Vgs and is at
+    least BIAS_WIDTH_UM wide; past the longest length of the table, devices are stacked."""
+    longest = table.lengths[-1]
+    for length in table.lengths:
+        if length < kit_least:
+            continue
+        drain = min(max(vgs, min(table.drains[length])), max(table.drains[length]))
+        per_width = table.at(length, vgs, drain)[0]
+        stacks = range(1, LONGEST_STACK + 1) if length == longest else (1,)
+        for stack in stacks:
+            width = current / (per_width / stack)
+            if width >= BIAS_WIDTH_UM:
+                return length, width, stack
+    raise DesignError(f"{table.name}: no diode of up to {LONGEST_STACK} x {longest:g} um reaches {vgs:.3f} V "
+                      f"at {current * 1e6:.3f} uA")
+
+
 def refine(config, op, tables, mismatch, kit):
     """Sizes of every group from the gm/ID tables and the mismatch budgets."""
     vds = config.design["design_vds"]
@@ -278,8 +340,32 @@ def refine(config, op, tables, mismatch, kit):
     found[follower.key] = mos_size(follower.current / tables[kit.nmos].at(length, vgs, vds)[0], length,
                                    note=f"gm/ID {gm_id:g}")
 
+    level_vgs = None
     for group in by_key.values():
-        if group.role not in ("switch", "dump"):
+        if group.role not in ("cascode", "level_follower"):
+            continue
+        table = tables[kit.nmos]
+        length = min(value for value in table.lengths if value >= kit.least_length_um[kit.nmos])
+        gm_id = gm_id_target(config, group)
+        vgs = table.vgs_at_gm_id(length, gm_id, vds)
+        found[group.key] = mos_size(group.current / table.at(length, vgs, vds)[0], length,
+                                    note=f"gm/ID {gm_id:g} at the I2 of code {top_code(config)}")
+        if group.role == "level_follower":
+            level_vgs = table.vgs_at_density(length, op.i2 / found[group.key].w, vds)
+
+    for group in by_key.values():
+        if group.role not in DIODES:
+            continue
+        vgs = diode_target(config, group, level_vgs)
+        length, width, stack = diode_size(tables[kit.nmos], group.current, vgs, kit.least_length_um[kit.nmos])
+        found[group.key] = mos_size(width, length, stack, note=f"diode at {vgs:.3f} V")
+
+    decap = by_key["ramp_core.cascode_decap"]
+    side = equations.snap(math.sqrt(config.design["cascode_decap_um2"]))
+    found[decap.key] = mos_size(side, side, note=f"{side * side:.0f} um2 of gate on VCAS")
+
+    for group in by_key.values():
+        if group.role not in SWITCHES:
             continue
         drive, drop = switch_drive(config, group)
         model = kit.nmos if group.kind == "nmos" else kit.pmos
