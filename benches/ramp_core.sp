@@ -3,7 +3,7 @@ ramp_core bench: I1 and I2 against RAMP, switch leakage, mirror stage ratios
 .param im=4u
 
 * WIDTH AND COUNT RATIOS OF THE STAGES
-.param sink_ratio={23*3.11/(4*2.795)}
+.param sink_ratio={23*2.95/(4*2.795)}
 .param leg_ratio={2/4}
 .param source_ratio={2*4.99/(2*4.99)}
 
@@ -22,6 +22,13 @@ BCHGB CHGB 0 V=V(VDD)*V(SELC)
 BDIS DIS 0 V=V(VDD)*V(SELD)
 
 XDUT IM CHGB DIS RAMP IBN IBP VDD VSS ramp_core
+
+* The level stack takes one source unit from VDD. For the PD leg VG is pulled to VSS through VVG,
+* which then carries that unit, while the follower and the LV sink turn off.
+.model pull sw vt=0.5 vh=0.1 ron=1 roff=1e13
+VPULL PULL 0 0
+VVG VGP 0 0
+SVG XDUT.VG VGP PULL 0 pull
 
 * The control section reads the parameters as node voltages.
 BSINK SINKR 0 V={sink_ratio}
@@ -73,10 +80,10 @@ alter VSELD dc=0
 alter VRAMP dc=0.57
 op
 let leak_vl = abs(i(VRAMP)) * 1e8 / $i1_vl
-let ns_off = v(XDUT.NS)
+let nx_off = v(XDUT.NX)
 let ps_off = v(XDUT.PS)
 set leak_vl = "$&leak_vl"
-set ns_off = "$&ns_off"
+set nx_off = "$&nx_off"
 set ps_off = "$&ps_off"
 alter VRAMP dc=1.72
 op
@@ -95,12 +102,15 @@ alter VSELD dc=1
 op
 let i2_mid = -i(VRAMP) * 1e6
 set i2_mid = "$&i2_mid"
-* With RAMP at VDD the I1 source carries nothing, and VDD feeds only the PMOS diode and the IBN copy.
+* With RAMP at VDD the I1 source carries nothing, and VDD feeds only the PMOS diode, the IBN copy and
+* the source unit of the level stack.
 alter VSELC dc=0
 alter VRAMP dc=$supply
+alter VPULL dc=1
 op
-let i_pd = (-i(VDD) - i(VIBN)) * 1e6
+let i_pd = (-i(VDD) - i(VIBN) - i(VVG)) * 1e6
 set i_pd = "$&i_pd"
+alter VPULL dc=0
 let sink_pct = 100 * $i2_mid / $master / $ratio_sink
 let leg_pct = 100 * $i_pd / $master / $ratio_leg
 let source_pct = 100 * $i1_mid / $i_pd / $ratio_source
@@ -140,7 +150,7 @@ echo "i2_vl_ua = $i2_vl"
 echo "i2_vh_ua = $i2_vh"
 echo "leak_vl_pct = $leak_vl"
 echo "leak_vh_pct = $leak_vh"
-echo "ns_off_v = $ns_off"
+echo "nx_off_v = $nx_off"
 echo "ps_off_v = $ps_off"
 echo "i1_swing_pct = $&i1_swing"
 echo "i2_swing_pct = $&i2_swing"

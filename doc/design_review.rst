@@ -110,6 +110,41 @@ Four findings of the review of the change that budgets mismatch outside the DAC 
      - The study runs at ss_wcs and ff_bcs, and two fixed dies with every budgeted offset and mirror ratio at +3 sigma and at -3 sigma must each trim to 1.5% with a bracketed code there. The study is a score and the fixed dies are the gate.
      - Not built yet: the fixed-die cases of the osc bench (``pwm800k:spec:period_error*``) and the trim study (``open:study:trim_residual``).
 
+Review of the top-cell change
+----------------------------
+
+Four findings of the review of the change that followed the first whole oscillator from the six extracted cells, which missed the ramp peak-to-peak row because of a step on RAMP when the I2 switch closes. The plan was changed for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At 15 to 17 s of one core for each simulated microsecond, seven corners of six trim searches and runs, searches for the two fixed dies and a search for the I2 half-width fault came to 61 to 67 minutes of CI.
+     - serious
+     - The trim searches run outside CI and commit their codes, CI runs the committed code and its neighbour, the I2 fault is caught by the one osc transient at each corner, and the top with the DAC is timed on 2 cores before the trimmed benches are written.
+     - In part. The osc bench (``benches/osc.sp``) runs one transient of 3.4 us at each corner, and the closing note of each landing that adds a bench gives the 2-core ``.ci/run`` time. The trim, the bracket bench and the fault come with later stages (``open:kohtrim:trim``, ``open:fault:discharge_half_width``).
+   * - E2
+     - With RST released at 0.2 us, a run to 3.0 or 3.2 us holds one period interval, not two, and the period row has 0.27% of margin after the trim.
+     - serious
+     - Every osc transient runs to 3.4 us, and a ten-cycle run at each corner outside CI shows that the first settled period equals the mean of cycles 5 to 10 within 0.05%.
+     - The osc bench runs to 3.4 us and prints the first and the last period interval. The crossing code is tested on a waveform whose first interval differs (``tests/test_kohtrim_osc.py``). The ten-cycle runs at tt, ss_wcs and ff_bcs are in doc/design.md (Whole oscillator).
+   * - E3
+     - The cascode gave a 16 mV step on the schematic, and a cascode in the sink bank puts the 97.5 fF route on the switch node, where each fF dumped near VDD adds about 0.54 mV. The headroom table counted two devices at the trough.
+     - serious
+     - The cascode sits beside the I2 switch so the long route stays on NS, the switch node NX is dumped to a level under the peak, and sink, cascode and switch share the trough at the current of code 31.
+     - The ramp_core_step rows on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``): the step on RAMP, the NX level, the sink margin and the IM ripple at the master currents of code 0 and code 31, and the headroom at 0.524 V with the current of code 31. ``tests/test_ramp_core_step.py`` plants the 97.5 fF on an NX dumped at VDD, which fails the step row, and on an NX dumped at the level, which does not. The ramp_pp row of the osc bench holds the whole loop (on the schematic top until the top cell is drawn).
+   * - E4
+     - The 1.66 V dump level was shown only with an ideal level, and the 0.305/0.5 um PMOS dump with its well on VDD passes about 5 to 10 uA from 1.66 V against about 29 uA of I2.
+     - serious
+     - The level is made inside ramp_core from a source unit, never from the VH port, and the dump is a PMOS with its well on its own source, sized for the I2 of code 31.
+     - The rows ramp_core_dump_level_code0, ramp_core_dump_level_code31 and ramp_core_dump_drop (at most 50 mV at code 31), and the crossing runs of the step bench at ss_wcs at 3.0 V, 3.6 V, -40 C and 125 C in doc/design.md (I2 path).
+
 Found while sizing
 ------------------
 
@@ -128,7 +163,7 @@ Two faults found in the schematic transients of the sizing tool's settle.
      - With only the two ramp switches, the I2 sink fell into the linear region while its switch was open, and its channel charge moved the shared master gate by about 100 mV at each start of the discharge. I2 reached 37 uA against 23 uA, and I1 started each charge about 40% high.
      - serious
      - Both sources are steered: a dump switch keeps each one in saturation while its ramp switch is open. This costs I2 during the charge, about 24 uA of average supply, inside the 80 uA limit.
-     - The prediction table of ``python -m kohtrim size --check`` in ``make pwm800k``, which fails when the simulated I2 lies more than 25% from the hand value (5.2% at tt now, doc/prediction.md).
+     - The prediction table of ``python -m kohtrim size --check`` in ``make pwm800k``, which fails when the simulated I2 lies more than 25% from the hand value (doc/prediction.md). Since the cascode went in, the rows ramp_core_sink_margin_code0 and ramp_core_sink_margin_code31 hold the sink in saturation over a whole cycle, switch edges included, and the rows ramp_core_im_ripple_code0 and ramp_core_im_ripple_code31 bound the kick on the master gate IM, both on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``).
    * - S2
      - Transients of the whole oscillator stopped with "timestep too small" where the latch switches: twice in the first settles with the default trapezoidal steps, and 5 times in 24 runs with perturbed sizes with Gear steps alone.
      - moderate

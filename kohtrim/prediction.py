@@ -70,7 +70,10 @@ def predict(config, op, sizes, tables, passives):
 
     sink = sizes["ramp_core"]["sink"]
     i2 = master_current * op.sink_units * sink["w"] / (design.MASTER_UNITS * unit["w"])
-    i2 *= 1 + lambda_n * (middle - im_vgs)
+    # The cascode holds the sink drains a cascode Vgs under VCAS.
+    cascode = sizes["ramp_core"]["cascode"]
+    drains = config.design["cascode_gate_v"] - nmos.vgs_at_density(cascode["l"], i2 / cascode["w"], config.design["design_vds"])
+    i2 *= 1 + lambda_n * (drains - im_vgs)
 
     capacitance = config.tiles * passives.tile_farad + (config.ramp_load_ff + config.comparator_load_ff) * 1e-15
     rise = capacitance * op.swing / i1
@@ -84,7 +87,9 @@ def predict(config, op, sizes, tables, passives):
     # The boost tail of comp_low flows from the VH crossing to the VL crossing, the fall time.
     boost = sum(plan.boost for plan in plans) * fall / (rise + fall)
     duty = rise / (rise + fall)
-    supply = reference + amplifier + master_current + leg + (i1 + i2) * duty + resting + boost
+    # The level stack and the LV bias sink each carry one source unit.
+    level = 2 * leg / design.PMOS_UNITS
+    supply = reference + amplifier + master_current + leg + level + (i1 + i2) * duty + resting + boost
     return {"i1_ua": i1 * 1e6, "i2_ua": i2 * 1e6, "charge_us": rise * 1e6, "discharge_us": fall * 1e6,
             "supply_ua": supply * 1e6}
 

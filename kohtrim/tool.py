@@ -227,6 +227,7 @@ def probes(config, sizes):
         "master": [device_vector(kit, f"xmm{index}", "pmos") for index in range(1, design.REFERENCE_UNITS + 1)],
         "leg": [device_vector(kit, f"xcore.xml{index}{stacked('unit')}", "nmos") for index in range(1, design.LEG_UNITS + 1)],
         "i2_dump": [device_vector(kit, "xcore.xdm2", "pmos")],
+        "level": [device_vector(kit, "xcore.xpv", "pmos"), device_vector(kit, f"xcore.xlb{stacked('cascode_bias')}", "nmos")],
     }
 
 
@@ -316,6 +317,7 @@ def branch_rows(config, figures):
         "trim_dac": branches["master"],
         "i1": branches["leg"] + figures.i1_ua * duty,
         "i2_steered": branches["i2_dump"] * duty,
+        "level": branches["level"],
     }
     rest = figures.supply_ua - sum(measured.values())
     margin = 1 + config.budget["branch_margin_pct"] / 100

@@ -72,7 +72,7 @@ def schematic_tt(tmp_path_factory):
 def test_deck_ratios_are_the_netlist_ratios():
     ratios = netlist_ratios()
     assert deck_ratios() == pytest.approx(ratios, rel=1e-9)
-    assert ratios == pytest.approx({"sink": 23 * 3.11 / (4 * 2.795), "leg": 0.5, "source": 1.0}, rel=1e-9)
+    assert ratios == pytest.approx({"sink": 23 * 2.95 / (4 * 2.795), "leg": 0.5, "source": 1.0}, rel=1e-9)
 
 
 @pytest.mark.parametrize("figure", ["i1_vl_ua", "i1_vh_ua"])
@@ -137,19 +137,19 @@ def test_swing_counts_a_resistor_on_ramp(tmp_path, schematic_tt):
 
 
 # LEAKAGE AGAINST KNOWN RESISTORS ACROSS THE SWITCHES
-# With both switches off, the dump switches hold NS near VDD and PS near VSS, so a resistor across the
-# I2 switch feeds RAMP and one across the I1 switch drains it; either may be the larger.
+# With both switches off, the dump switches hold NX at the level LV and PS near VSS, so a resistor
+# across the I2 switch feeds RAMP at VL and drains it at VH, and one across the I1 switch drains it.
 @pytest.mark.parametrize("across_i2, across_i1", [(100e6, 400e6), (400e6, 20e6)])
 @pytest.mark.parametrize("ramp, figure, i1", [(VL, "leak_vl_pct", "i1_vl_ua"), (VH, "leak_vh_pct", "i1_vh_ua")])
 def test_leak_is_the_net_current_of_both_switches(tmp_path, across_i2, across_i1, ramp, figure, i1):
-    cell = cell_with(tmp_path, [f"RI2 NS RAMP {across_i2:g}", f"RI1 RAMP PS {across_i1:g}"])
+    cell = cell_with(tmp_path, [f"RI2 NX RAMP {across_i2:g}", f"RI1 RAMP PS {across_i1:g}"])
     figures = run_deck(BENCH, [cell], tmp_path / "run")
-    net = (figures["ns_off_v"] - ramp) / across_i2 - (ramp - figures["ps_off_v"]) / across_i1
+    net = (figures["nx_off_v"] - ramp) / across_i2 - (ramp - figures["ps_off_v"]) / across_i1
     assert figures[figure] == pytest.approx(100 * abs(net) * 1e6 / figures[i1], rel=0.01)
 
 
-def test_dumps_hold_the_switched_nodes_near_the_rails(schematic_tt):
-    assert schematic_tt["ns_off_v"] > VDD - 0.6
+def test_dumps_hold_the_switched_nodes_off_the_ramp(schematic_tt):
+    assert VL + 0.5 < schematic_tt["nx_off_v"] < VH
     assert 0 <= schematic_tt["ps_off_v"] < 0.1
 
 

@@ -12,13 +12,13 @@ currents of the comparators, and leaves out the switching current of the latch a
 
 | figure | tt predicted | ff_bcs predicted | ss_wcs predicted | tt simulated | ff_bcs simulated | ss_wcs simulated | tt error % | ff_bcs error % | ss_wcs error % |
 |---|---|---|---|---|---|---|---|---|---|
-| I1 (uA) | 2.052 | 2.282 | 1.864 | 2.055 | 2.285 | 1.867 | -0.1 | -0.1 | -0.1 |
-| I2 (uA) | 26.080 | 28.988 | 23.700 | 24.768 | 27.481 | 22.565 | +5.3 | +5.5 | +5.0 |
-| rise time (us) | 1.121 | 0.918 | 1.343 | 1.150 | 0.945 | 1.375 | -2.5 | -2.8 | -2.3 |
-| fall time (us) | 0.088 | 0.072 | 0.106 | 0.100 | 0.083 | 0.119 | -11.8 | -12.4 | -11.1 |
-| supply (uA) | 47.501 | 51.961 | 43.851 | 51.327 | 57.582 | 46.289 | -7.5 | -9.8 | -5.3 |
+| I1 (uA) | 2.055 | 2.285 | 1.866 | 2.053 | 2.282 | 1.866 | +0.1 | +0.1 | +0.0 |
+| I2 (uA) | 24.716 | 27.476 | 22.457 | 24.466 | 27.216 | 22.248 | +1.0 | +1.0 | +0.9 |
+| rise time (us) | 1.119 | 0.917 | 1.342 | 1.150 | 0.944 | 1.375 | -2.6 | -2.9 | -2.4 |
+| fall time (us) | 0.093 | 0.076 | 0.111 | 0.100 | 0.083 | 0.119 | -6.9 | -7.7 | -6.4 |
+| supply (uA) | 48.345 | 52.888 | 44.628 | 51.798 | 58.111 | 46.727 | -6.7 | -9.0 | -4.5 |
 
-The largest error is -12.4% (fall time (us) at ff_bcs).
+The largest error is -9.0% (supply (uA) at ff_bcs).
 
-At tt the simulated period is 1.2506 us, the ramp runs from 0.530 V to 1.754 V,
+At tt the simulated period is 1.2503 us, the ramp runs from 0.530 V to 1.739 V,
 and 2 whole cycles were averaged.
