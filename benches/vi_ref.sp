@@ -7,7 +7,7 @@ vi_ref bench: reference current, its line change, the amplifier current and a po
 * The kit's rppd model widens w by 6 nm in its subcircuit and again by its xw of 6 nm, and each
 * end adds rzspec/w. rsh_rppd is the sheet resistance of the corner's resistor library.
 .param rw=0.5u
-.param rl=18.965u
+.param rl=18.94u
 .param rb=10
 .param rsheet={rsh_rppd}
 .param rend={35e-6/rw}

@@ -55,7 +55,7 @@ def figures_of(output):
 # CURRENTS BY HAND
 def test_reference_current_is_vl_over_the_resistor(schematic):
     figures, _ = schematic
-    hand = VL / rppd_ohm(18.965, 0.5, 10) * 1e6
+    hand = VL / rppd_ohm(18.94, 0.5, 10) * 1e6
     assert figures["reference_ua"] == pytest.approx(hand, rel=0.005)
     assert figures["reference_ratio"] == pytest.approx(figures["reference_ua"] / hand, rel=1e-4)
 
