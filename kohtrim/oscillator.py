@@ -115,33 +115,65 @@ class Figures:
         return self.branches_ua["amplifier"]
 
 
-def measure(waveform, vh, vl, settle_s=RELEASE_NS * 1e-9):
-    """Period, charge and discharge times, supply and ramp currents over the settled cycles."""
-    time, ramp = waveform.time, waveform.ramp
-    if len(time) < 3 or len(time) != len(ramp) or len(time) != len(waveform.supply):
+def check_vectors(time, *vectors):
+    if len(time) < 3 or any(len(values) != len(time) for values in vectors):
         raise MeasureError("the waveform is empty or its vectors differ in length")
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("the time vector does not rise")
-    middle = (vh + vl) / 2
+
+
+@dataclass
+class Cycles:
+    """Crossings of the middle level after the release, and the peak and trough of each whole cycle as
+    (moment, value); a cycle runs from one upward crossing to the next."""
+    rising: list
+    falling: list
+    peaks: list
+    troughs: list
+
+    @property
+    def periods(self):
+        return [later - earlier for earlier, later in zip(self.rising, self.rising[1:])]
+
+    @property
+    def discharges(self):
+        return [trough[0] - peak[0] for peak, trough in zip(self.peaks, self.troughs)]
+
+    @property
+    def charges(self):
+        return charge_times(self.troughs, self.peaks[1:])
+
+
+def charge_times(troughs, peaks):
+    """Each trough to the peak after it; a run of a single cycle has none, and fails."""
+    charges = [peak[0] - trough[0] for trough, peak in zip(troughs, peaks)]
+    if not charges:
+        raise MeasureError("no trough is followed by a peak; the run is too short for a charge time")
+    return charges
+
+
+def cycles(time, ramp, middle, settle_s):
     rising = [moment for moment in crossings(time, ramp, middle, True) if moment > settle_s]
     falling = [moment for moment in crossings(time, ramp, middle, False) if moment > settle_s]
     if len(rising) < 2:
         raise MeasureError(f"RAMP crosses {middle:.3f} V upward {len(rising)} times after release; no whole cycle")
-
-    periods = [later - earlier for earlier, later in zip(rising, rising[1:])]
-    peaks, troughs, charges, discharges = [], [], [], []
+    peaks, troughs = [], []
     for start, stop in zip(rising, rising[1:]):
         down = [moment for moment in falling if start < moment < stop]
         if len(down) != 1:
             raise MeasureError(f"{len(down)} downward crossings between two upward ones")
         peaks.append(extreme(time, ramp, start, down[0], max))
         troughs.append(extreme(time, ramp, down[0], stop, min))
-    for peak, trough in zip(peaks, troughs):
-        discharges.append(trough[0] - peak[0])
-    for trough, peak in zip(troughs, peaks[1:]):
-        charges.append(peak[0] - trough[0])
-    if not charges:
-        raise MeasureError("no trough is followed by a peak; the run is too short for a charge time")
+    return Cycles(rising, falling, peaks, troughs)
+
+
+def measure(waveform, vh, vl, settle_s=RELEASE_NS * 1e-9):
+    """Period, charge and discharge times, supply and ramp currents over the settled cycles."""
+    time, ramp = waveform.time, waveform.ramp
+    check_vectors(time, ramp, waveform.supply)
+    found = cycles(time, ramp, (vh + vl) / 2, settle_s)
+    rising, falling, peaks, troughs = found.rising, found.falling, found.peaks, found.troughs
+    periods, charges, discharges = found.periods, found.charges, found.discharges
 
     supply = -average(time, waveform.supply, rising[0], rising[-1])
     for name in ("i1", "i2"):
