@@ -20,7 +20,7 @@ The kit ihp-sg13g2 must lie under `$PDK_ROOT`. The Python packages are pinned in
 
     python3 -m pip install -r requirements.txt
 
-gdstk, NumPy, SciPy and pytest are taken from PyPI. `.ci/run` makes the same installs and then runs both commands below.
+gdstk, matplotlib, NumPy, SciPy and pytest are taken from PyPI. `.ci/run` makes the same installs and then runs both commands below.
 
 ## Commands
 
@@ -35,6 +35,12 @@ Run the unit tests and the whole sign-off:
     make check
 
 `make check` runs `pytest` on tests/ and then `signoff run signoff/pwm800k.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every row, cell, fault, check and view not built or not met yet. The `rebuilt` check holds the committed netlists in netlist/pwm800k equal to the ones just built, byte for byte.
+
+The osc bench runs the whole oscillator from RST and leaves its raw waveform in the run folder. Its figures, the period from the rising crossings of RAMP beside the .meas period of the same run, and a picture of RAMP, CLK and DIS (osc.png) come from
+
+    python3 -m kohtrim.osc RUN_FOLDER --limits signoff/pwm800k.limits.toml
+
+which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR.
 
 To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file.
 
