@@ -304,3 +304,41 @@ The benches of the three new cells were run the same way on the extracted netlis
 
 The reference current follows the rppd temperature coefficients (170 ppm/K and 0.4 ppm/K^2), which make R about 2% higher at 125 C and 1% lower at -40 C. That puts the current 1.2% under the lower bound of the 27 C row at ss_wcs and 125 C, and moves the ratio to the 27 C hand value by the same amount. Both are the R·C drift of the plan's "Supply and temperature", which the trim does not follow and the temp_drift row of the osc bench will hold. The leg stage of ramp_core reaches 0.444% at -40 C, which is its least margin of all the runs.
 
+
+## Whole oscillator
+
+The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high until 0.2 us while an ideal switch in the bench holds RAMP 20 mV under VL, as in the oscillator runs of the sizing tool, and the transient runs to 3.4 us with Gear steps, reltol 1e-4 and a 0.5 ns maximum step. The deck measures the period between the second and third rising edges of CLK at VDD/2 and writes RAMP, CLK, DIS, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder.
+
+| figure | taken as |
+|---|---|
+| period_us | mean interval between the rising crossings of RAMP about (VH+VL)/2 after the release, interpolated between samples |
+| period_meas_us | the period of the deck's .meas; the command fails where the two differ by more than 1% |
+| period_first_us, period_last_us, period_settle_pct | the first and last interval, and the first against the last in % |
+| ramp_peak_v, ramp_trough_v, ramp_pp_v | greatest peak, least trough and their difference, from the raw samples with the steps |
+| charge_us, discharge_us | longest trough to next peak, longest peak to next trough |
+| supply_ua | VDD current averaged from the first to the last rising crossing |
+| step_mv | largest rise of RAMP within 5 ns after DIS crosses VDD/2 upward |
+| first_cycle_us | RST falling to the trough of the first discharge whose peak lies within VH to VL + 1.242 V and whose trough lies within VH - 1.242 V to VL |
+
+The 1.242 V is read from the ramp_pp row of the limits. Until the top cell is laid out, signoff holds ramp_pp, discharge_time and supply_current on its schematic. At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
+
+Schematic at the seven corners (3.3 V, 27 C), from `signoff run signoff/pwm800k.toml --only spec`:
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|---|---|
+| period, crossings (us) | 1.2506 | 1.4944 | 1.0287 | 1.0329 | 1.4894 | 1.2516 | 1.2496 | |
+| period, .meas (us) | 1.2497 | 1.4934 | 1.0278 | 1.0324 | 1.4874 | 1.2507 | 1.2486 | |
+| first interval against the last (%) | 0.157 | one interval | 0.178 | 0.096 | one interval | 0.151 | 0.157 | |
+| ramp peak, trough (V) | 1.754, 0.530 | 1.749, 0.533 | 1.758, 0.527 | 1.752, 0.523 | 1.753, 0.536 | 1.754, 0.530 | 1.753, 0.531 | |
+| ramp peak-to-peak (V) | 1.223 | 1.217 | 1.231 | 1.229 | 1.217 | 1.224 | 1.222 | 1.058 to 1.242 |
+| charge time (us) | 1.150 | 1.375 | 0.945 | 0.950 | 1.369 | 1.151 | 1.149 | |
+| discharge time (us) | 0.1000 | 0.1189 | 0.0825 | 0.0827 | 0.1187 | 0.1001 | 0.1001 | 0.13 |
+| supply (uA) | 51.3 | 46.3 | 57.6 | 57.0 | 46.8 | 51.4 | 51.3 | 80 |
+| step on RAMP when DIS rises (mV) | 20.5 | 17.1 | 23.6 | 16.4 | 22.1 | 20.9 | 19.9 | |
+| first cycle (us) | 1.237 | 1.480 | 1.015 | 1.016 | 1.478 | 1.237 | 1.237 | 2 |
+
+The tt figures agree with the settle of the sizing tool (1.2506 us, 1.1496 us, 0.1000 us, 51.3 uA, 0.530 to 1.754 V). The .meas period spans the last whole cycle and lies within 0.01% of the last interval where there are two. The crossing mean is 0.04 to 0.14% above it, because the first interval after the release is 1.0 to 2.0 ns longer; at ss_wcs and ff_wcs the only interval is that first one. The ten-cycle run that compares the first settled period with cycles 5 to 10 (review E2) was not made. The steps of 16 to 24 mV are those of the ramp_core on these schematics, without the cascode and dump level of the architecture's section "Ramp amplitude".
+
+At ss_wcs and ss_bcs the operating point converges only through ngspice's transient fallback, which signoff notes; the sizing tool's prediction run at ss_wcs does the same. RAMP starts at the held 0.55 V with DIS and CLK low in both.
+
+One osc transient at tt on the schematic took 13.9 and 14.6 s of wall time in two runs of ngspice on one thread, 4.1 to 4.3 s for each simulated microsecond, and 15.5 s through `signoff sim` with the figures.
