@@ -104,7 +104,11 @@ def ramp_limits(vh, vl, span):
 
 def figures(run, span):
     """Every figure of the run by name, in the order printed. The ramp extremes, the segment times and the
-    step are the worst of the cycles."""
+    step are the worst of the cycles.
+
+    The period is the last whole interval between rising crossings: the first one after the release runs
+    about 0.1% long at tt and ff_bcs in ten-cycle runs, where every later one agrees with cycles 5 to 10.
+    """
     found = cycles(run.time, run.ramp, run.middle, run.release)
     periods = found.periods
     windows = peak_windows(found)
@@ -112,7 +116,7 @@ def figures(run, span):
     peak = max(value for _, value in peaks)
     trough = min(value for _, value in found.troughs)
     return {
-        "period_us": sum(periods) / len(periods) * 1e6,
+        "period_us": periods[-1] * 1e6,
         "period_first_us": periods[0] * 1e6,
         "period_last_us": periods[-1] * 1e6,
         "period_settle_pct": (periods[0] / periods[-1] - 1) * 100,

@@ -109,7 +109,14 @@ def test_longer_first_interval_is_reported(tmp_path):
     assert figures["period_first_us"] == pytest.approx(1.30, rel=1e-4)
     assert figures["period_last_us"] == pytest.approx(1.25, rel=1e-4)
     assert figures["period_settle_pct"] == pytest.approx(4.0, rel=1e-3)
-    assert figures["period_us"] == pytest.approx(1.275, rel=1e-4)
+    assert figures["period_us"] == pytest.approx(1.25, rel=1e-4)
+
+
+def test_shorter_first_interval_is_reported_and_left_out(tmp_path):
+    figures = figures_of(tmp_path, replace(NOMINAL, discharge_ns=60), NOMINAL)
+    assert figures["period_first_us"] == pytest.approx(1.21, rel=1e-4)
+    assert figures["period_settle_pct"] == pytest.approx(-3.2, rel=1e-3)
+    assert figures["period_us"] == pytest.approx(1.25, rel=1e-4)
 
 
 def test_single_cycle_takes_its_charge_from_the_last_peak(tmp_path):
