@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -184,6 +185,12 @@ class Cell:
         self.library = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
         self.top = gdstk.Cell(name)
         self.name = name
+
+    def sketch(self):
+        """A throwaway cell on the same device library, for trial placements."""
+        copy = Cell.__new__(Cell)
+        copy.library, copy.name, copy.top = self.library, self.name, gdstk.Cell(self.name)
+        return copy
 
     # SHAPES
     def box(self, layer_name, box):
@@ -373,6 +380,10 @@ class Channel:
         self.reach(net, x)
 
     def draw(self):
+        for first, second in itertools.combinations(self.span, 2):
+            a, b = self.track(first), self.track(second)
+            if self.y[first] == self.y[second] and max(a[0], b[0]) - min(a[2], b[2]) < METAL1_SPACE - 1e-6:
+                raise ValueError(f"{first} and {second} share a track and meet between x = {a[0]} and {b[2]}")
         for net in self.span:
             self.cell.box("Metal1", self.track(net))
 

@@ -1,8 +1,6 @@
 import itertools
 import math
 
-import gdstk
-
 import draw
 import kit
 from netlist import NetlistError, read_subcircuit
@@ -62,8 +60,7 @@ class Layout:
         """A copy that draws into a throwaway cell, for trial placements."""
         copy = Layout.__new__(Layout)
         copy.circuit = self.circuit
-        copy.cell = draw.Cell.__new__(draw.Cell)
-        copy.cell.library, copy.cell.name, copy.cell.top = self.cell.library, CELL, gdstk.Cell(CELL)
+        copy.cell = self.cell.sketch()
         return copy
 
     def place(self, name, corner, rotation=0, mirror=False):

@@ -12,6 +12,8 @@ from layoutrun import kit_environment
 sys.path.insert(0, str(ROOT / "layout"))
 
 import draw  # noqa: E402
+import kit  # noqa: E402
+import layers  # noqa: E402
 import ramp_core  # noqa: E402
 from netlist import read_subcircuit  # noqa: E402
 
@@ -215,20 +217,70 @@ def placements(layout):
     return found
 
 
+def references(layout):
+    top = next(cell for cell in gdstk.read_gds(str(layout)).cells if cell.name == "ramp_core")
+    return top.references
+
+
 def test_bank_rows_hold_every_stack_between_dummies(layout):
-    sizes = {"MD": "2p795", "ML": "2p795", "MS": "3p11", "MBL": "1p395"}
+    circuit = read_subcircuit(CELL)
+    sizes = {}
+    for device in circuit.devices:
+        match = re.fullmatch(r"X(M[A-Z]+?)\d*[AB]", device.name)
+        if match:
+            sizes[match.group(1)] = device.cell_name
     expected = Counter()
     for families in ramp_core.BANK:
         for family in families:
             expected[sizes[family]] += 2
         expected[sizes[families[0]]] += 1
         expected[sizes[families[-1]]] += 1
-    found = Counter()
-    for name, centres in placements(layout).items():
-        match = re.fullmatch(r"nmosHV_w(\w+)u_l10u_ng1", name)
-        if match:
-            found[match.group(1)] += len(centres)
+    # The bank lies left of the cascode and no higher.
+    (cascode_x, _), (_, cascode_top) = placements_of(layout, circuit.device(ramp_core.CASCODE).cell_name)[0]
+    found = Counter(name for name, centres in placements(layout).items() if name in expected
+                    for x, y in centres if x < cascode_x and y < cascode_top)
     assert found == expected
+
+
+def placements_of(layout, cell_name):
+    """Bounding boxes of the placements of one device cell."""
+    return [reference.bounding_box() for reference in references(layout) if reference.cell.name == cell_name]
+
+
+def test_level_pair_lies_in_two_like_rows_between_dummies(layout):
+    circuit = read_subcircuit(CELL)
+    rows = []
+    for name in ("XCB", "XLB"):
+        stack = [device for device in circuit.devices if re.fullmatch(name + "[A-Z]?", device.name)]
+        assert stack and len({device.cell_name for device in stack}) == 1
+        rows.append((stack[0].cell_name, len(stack) + 2))
+    assert rows[0][0] == rows[1][0]
+    placed = [reference for reference in references(layout) if reference.cell.name == rows[0][0]]
+    assert len({reference.x_reflection for reference in placed}) == 1
+    by_row = {}
+    for reference in placed:
+        by_row.setdefault(round(reference.origin[1], 3), []).append(round(reference.origin[0], 3))
+    assert sorted(len(xs) for xs in by_row.values()) == sorted(count for _, count in rows)
+    assert len({tuple(sorted(xs)) for xs in by_row.values()}) == 1
+
+
+def test_dump_has_a_well_of_its_own(layout):
+    circuit = read_subcircuit(CELL)
+    flat = next(cell for cell in gdstk.read_gds(str(layout)).cells if cell.name == "ramp_core").copy("flat")
+    flat.flatten()
+    number, datatype = layers.layer("NWell")
+    well = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+    wells = [polygon.bounding_box() for polygon in gdstk.boolean(well, [], "or")]
+    (x0, y0), (x1, y1) = placements_of(layout, circuit.device(ramp_core.DUMP).cell_name)[0]
+    own = [box for box in wells if box[0][0] <= x0 and box[0][1] <= y0 and x1 <= box[1][0] and y1 <= box[1][1]]
+    assert len(own) == 1
+    (left, bottom), (right, top) = own[0]
+    tiles = [box for name, pcell, _, _ in kit.tap_tiles() if pcell == "ntap1" for box in placements_of(layout, name)]
+    ties = [box for box in tiles if left <= box[0][0] and bottom <= box[0][1] and box[1][0] <= right and box[1][1] <= top]
+    assert ties
+    for (a0, b0), (a1, b1) in wells:
+        if ((a0, b0), (a1, b1)) != own[0]:
+            assert max(a0 - right, left - a1, b0 - top, bottom - b1) >= 1.8
 
 
 def test_master_leg_and_sink_share_one_centroid():
@@ -266,6 +318,15 @@ def test_stack_that_is_not_in_series_fails(tmp_path, device_library):
     run = build(device_library, tmp_path, netlist)
     assert run.returncode != 0
     assert "XMS7A and XMS7B are not a series stack" in run.stderr
+
+
+def test_netlist_without_the_cascode_fails(tmp_path, device_library):
+    netlist = tmp_path / "ramp_core.spice"
+    netlist.write_text("\n".join(line for line in CELL.read_text().splitlines() if not line.startswith("XMC ")) + "\n")
+    run = build(device_library, tmp_path, netlist)
+    assert run.returncode != 0
+    assert "XMC" in run.stderr
+    assert not (tmp_path / "ramp_core.gds").exists()
 
 
 def test_device_outside_the_floorplan_fails(tmp_path, device_library):
