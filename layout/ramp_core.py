@@ -51,9 +51,10 @@ RING_NETS = {"ptap1": "VSS", "ntap1": "VDD"}
 CASCODE, SWITCH, DUMP, DECAP = "XMC", "XSW2", "XDM2", "XCD"
 LOCAL_NETS = ("NX",)
 
-# Main channel tracks from the bottom; nets in one entry share a track, IM at the left, IBN at the right. The
-# bias nets lie farthest from the switch drives, and VG runs beside LV, the follower's own source.
-CHANNEL_NETS = (("IM", "NS", "IBN"), "VCAS", "PD", ("VG", "IBP"), "LV", "PS", "RAMP", "CHGB", "DIS")
+# Main channel tracks from the bottom. Nets in one entry share a track and lie apart whatever the sizes: IM
+# ends at the bank's middle and NS starts at its right side, VG ends before the comp_high bias unit that
+# drives IBN. The bias nets lie farthest from the switch drives.
+CHANNEL_NETS = (("IM", "NS"), "VCAS", "PD", ("VG", "IBN"), "IBP", "LV", "PS", "RAMP", "CHGB", "DIS")
 INPUTS = ("IM", "CHGB", "DIS")
 OUTPUTS = ("RAMP", "IBN", "IBP")
 

@@ -338,3 +338,18 @@ def test_short_track_meets_metal1_area():
     low, high = draw.track_ends(1.0, 1.0)
     assert (high - low) * draw.TRACK_WIDTH >= draw.METAL1_AREA
     assert draw.track_ends(0, 2) == (-0.145, 2.145)
+
+
+@pytest.mark.parametrize("second, meets", [(5.2, True), (6.0, False)])
+def test_nets_sharing_a_track_must_lie_apart(second, meets):
+    drawn = []
+    channel = draw.Channel(SimpleNamespace(box=lambda layer, box: drawn.append(box)), 0, [("A", "B")])
+    for net, x in (("A", 0), ("A", 5), ("B", second), ("B", 9)):
+        channel.reach(net, x)
+    if meets:
+        with pytest.raises(ValueError, match="A and B share a track"):
+            channel.draw()
+        assert not drawn
+    else:
+        channel.draw()
+        assert len(drawn) == 2
