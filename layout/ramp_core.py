@@ -49,7 +49,7 @@ RING_NETS = {"ptap1": "VSS", "ntap1": "VDD"}
 # The cascode and the I2 switch sit in a ptap ring beside the bank with their active bottoms in line with that
 # of the dump in its LV well, so that one Metal2 line under them is all of NX. The gate capacitor lies below.
 CASCODE, SWITCH, DUMP, DECAP = "XMC", "XSW2", "XDM2", "XCD"
-LOCAL_NETS = ("NX",)
+BLOCK_NETS = ("NX", "LV")  # off the channel: NX under the block, LV on the ring of the dump's well
 
 # Main channel tracks from the bottom. Nets in one entry share a track and lie apart whatever the sizes: IM
 # ends at the bank's middle and NS starts at its right side, VG ends before the comp_high bias unit that
@@ -166,6 +166,12 @@ class Layout:
             if channel:
                 channel.reach(net, x)
         self.log(net, self.cell.metal2_vertical(x, min(ys), max(ys)))
+
+    def check_metal2(self):
+        found = clashes(itertools.combinations(self.metal2, 2))
+        if found:
+            (net_a, a), (net_b, b) = found[0]
+            raise SystemExit(f"{CELL}: Metal2 of {net_a} at {a} comes too near {net_b} at {b}")
 
     def sketch(self):
         """A copy that draws into a throwaway cell and logs its own Metal2, for trial placements."""
@@ -480,7 +486,7 @@ class Layout:
         for placed in self.rows[-1]["switches"]:
             self.terminal_drops(channel, placed, "up")
         for placed in self.switch_units:
-            self.terminal_drops(channel, placed, "up", LOCAL_NETS + ("LV",))
+            self.terminal_drops(channel, placed, "up", BLOCK_NETS)
         self.drop(channel, "LV", (draw.centre(self.island.metal["right"])[0], draw.centre(self.island.metal["top"])[1]))
         self.row_drops(channel, level_row)
 
@@ -503,10 +509,7 @@ class Layout:
         pmos_row, self.supply = self.upper_ring(PMOS_ROWS, left + step * OFFSET_STEP, pads_low, "ntap1")
         self.row_drops(channel, pmos_row)
         self.follower_supply(next(placed for placed in level_row if placed.device and placed.device.name == FOLLOWER))
-        found = clashes(itertools.combinations(self.metal2, 2))
-        if found:
-            (net_a, a), (net_b, b) = found[0]
-            raise SystemExit(f"{CELL}: Metal2 of {net_a} at {a} comes too near {net_b} at {b}")
+        self.check_metal2()
 
         # Ports
         rings = (self.ground, self.switches, self.level, self.supply)
