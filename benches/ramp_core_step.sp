@@ -70,6 +70,7 @@ foreach code 0 31
   meas tran after max v(RAMP) from=$&tdis to=$&tlate
   meas tran level find v(XDUT.NX) at=49e-9
   meas tran source find v(XDUT.LV) at=49e-9
+  meas tran gate find v(XDUT.VG) at=49e-9
   meas tran ns_least min v(XDUT.NS) from=20e-9 to=450e-9
   meas tran im_top max v(IM) from=20e-9 to=450e-9
   meas tran im_bottom min v(IM) from=20e-9 to=450e-9
@@ -84,6 +85,7 @@ foreach code 0 31
   set ripple_$code = "$&ripple"
   set trough_$code = "$&low_point"
   set margin_$code = "$&margin"
+  set gate_$code = "$&gate"
 end
 
 echo "step_code0_mv = $step_0"
@@ -96,6 +98,7 @@ echo "sink_margin_code31_v = $margin_31"
 echo "im_ripple_code0_mv = $ripple_0"
 echo "im_ripple_code31_mv = $ripple_31"
 echo "headroom_code31_v = $headroom_31"
+echo "level_gate_code31_v = $gate_31"
 echo "trough_code0_v = $trough_0"
 echo "trough_code31_v = $trough_31"
 .endc

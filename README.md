@@ -40,7 +40,7 @@ The osc bench runs the whole oscillator from RST and leaves its raw waveform in 
 
     python3 -m kohtrim.osc RUN_FOLDER --limits signoff/pwm800k.limits.toml
 
-which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR.
+which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR. After `make check` the picture of each corner lies in build/signoff/pwm800k/spec/osc/CORNER/osc.png.
 
 To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file.
 

@@ -98,53 +98,71 @@ The sizes of every cell come from `python -m kohtrim size configs/pwm800k.toml`,
 
 The settle runs only in `make size`. In CI, `make pwm800k` runs `python -m kohtrim size configs/pwm800k.toml --check`, which repeats steps 1 to 4, simulates the committed sizes and prints the prediction table, and fails when the committed comparator sizes differ from those of step 4, when a target at tt is missed, when a branch that the tool sizes passes its supply budget by more than 20%, or when a prediction is more than 25% off. signoff's `rebuilt` check holds the netlists written from the committed sizes equal to the committed ones.
 
-Every ngspice run goes through one executor: a process pool over the cores, each run in its own folder with one thread, results collected by key. The last run of `make size` on 8 cores, which wrote the committed sizes, made these runs (other simulations shared the cores during the settle):
+Every ngspice run goes through one executor: a process pool over the cores, each run in its own folder with one thread, results collected by key. The last run of `make size`, which wrote the committed sizes after the cascode went into ramp_core, ran with `--workers 4` on the 8 cores while other simulations shared them:
 
 | step | ngspice runs | wall time (s) |
 |---|---|---|
-| 2, square law | 2 | 0.1 |
-| 3, gm/ID tables | 54 | 10.2 |
-| 5, settle (7 evaluations of least_squares) | 25 | 290.5 |
-| 7, prediction | 6 | 25.9 |
-| all | 87 | 326.8 |
+| 2, square law | 2 | below 1 |
+| 3, gm/ID tables | 54 | about 12 |
+| 5, settle (6 evaluations of least_squares) | 21 | 252.4 |
+| 7, prediction | 6 | 21.5 |
+| all | 83 | 286.1 |
 
 The `--check` run in CI makes 62 ngspice runs (steps 2, 3 and 7).
 
 ### Results of the settle
 
-The settle started from the sizes of step 4 at a period of 1.292 us, mostly because the real ramp is about 6% larger than VH - VL. It ended at 18.965 um for the reference resistor segments, 3.11 um for the I2 sink units and 28.67 um for the tail resistor segments. The tiles are 6.875 um square, sized for the 2 pF less the 50 fF outside load and 150 fF for the comparator inputs on RAMP (configs/pwm800k.toml, load).
+The settle starts from the sizes of step 4 at a period of about 1.29 us, mostly because the real ramp is about 6% larger than VH - VL. It ended at 18.94 um for the reference resistor segments, 2.95 um for the I2 sink units and 28.67 um for the tail resistor segments. Before the cascode the sink units were 3.11 um: the dump held NS near VDD during the charge, and the sink then came into the discharge with its drain high and carried about 5% more than its width ratio. The tiles are 6.875 um square, sized for the 2 pF less the 50 fF outside load and 150 fF for the comparator inputs on RAMP (configs/pwm800k.toml, load).
 
 | figure at tt (schematic) | value | target |
 |---|---|---|
-| period | 1.2506 us | 1.25 us within 1% |
+| period | 1.2503 us | 1.25 us within 1% |
 | charge time (trough to peak) | 1.1496 us | 1.15 us within 1% |
 | discharge time (peak to trough) | 0.1000 us | 0.1 us within 1% |
-| ramp | 0.530 to 1.754 V | |
-| supply | 51.3 uA | 80 uA |
+| supply | 51.8 uA | 80 uA |
 
-The ramp of 1.224 V peak to peak is 18 mV under the 1.242 V limit of the specification on the schematic, against 1.216 V in the plan's budget. The slower comparators account for most of the growth: the trough moved from 0.557 to 0.530 V and the peak from 1.750 to 1.754 V. The osc bench will hold this on the extracted netlist (row ramp_pp, pending).
+The ramp of the osc bench on these sizes runs from 0.530 to 1.739 V at tt (Whole oscillator, below).
 
-The predicted I1 lies within 0.1% of the simulated one at all three corners, I2 within 5.5%, and the rise and fall times within 2.8% and 12.4%, which is the overshoot of the loop delays that the hand values leave out. The predicted supply is 5 to 10% low because it leaves out the switching current of the comparators and the latch. The whole table is in doc/prediction.md.
+The predicted I1 lies within 0.1% of the simulated one at all three corners, I2 within 1.0%, and the rise and fall times within 2.9% and 7.7%, which is the overshoot of the loop delays that the hand values leave out. The predicted supply is 4.5 to 9% low because it leaves out the switching current of the comparators and the latch. The whole table is in doc/prediction.md.
 
 ## Ramp core
 
-ramp_core holds one NMOS mirror and one PMOS mirror. The master current IM (4 uA at the nominal code) flows into four NMOS units of 1 uA. Two units carry I1 into the PMOS diode, 23 units form the I2 sink, and a half-width unit biases comp_low (0.5 uA out of IBP). The PMOS diode of two units feeds the I1 source of two units and the comp_high bias (0.25 uA into IBN). Every NMOS unit is a stack of two 10 um devices, because the I1 leg (2 uA against 4 uA) needs 0.027 uA/um2 or less for 0.5% and a single 10 um device at gm/ID 5 gives about twice that.
+ramp_core holds one NMOS mirror and one PMOS mirror. The master current IM (4 uA at the nominal code) flows into four NMOS units of 1 uA. Two units carry I1 into the PMOS diode, 23 sink units form the I2 sink, and a half-width unit biases comp_low (0.5 uA out of IBP). The PMOS diode of two units feeds the I1 source of two units and the comp_high bias (0.25 uA into IBN). Every NMOS unit is a stack of two 10 um devices, because the I1 leg (2 uA against 4 uA) needs 0.027 uA/um2 or less for 0.5% and a single 10 um device at gm/ID 5 gives about twice that.
 
-Each source is steered rather than stopped. A weak dump switch holds the I1 source drain near VSS while CHGB is high and the I2 sink drain near VDD while DIS is low, so neither leaves saturation. In the first ramp_core, which had only the two ramp switches, the sink fell into the linear region while its switch was open, and the change of its channel charge was pushed onto the shared gate IM. In the schematic transients of the settle of that version, IM rose by about 100 mV at each start of the discharge, I2 reached 37 uA against 23 uA, and I1 started each charge about 40% high. Steering costs I2 during the charge, about 24 uA of average supply, which the plan's supply table did not have, and the configuration now budgets it (22 uA, branch i2_steered).
+Each source is steered rather than stopped. A weak dump switch holds the I1 source drain near VSS while CHGB is high, and the I2 path below its switch is dumped to a level LV while DIS is low (I2 path, below), so neither source leaves saturation. In the first ramp_core, which had only the two ramp switches, the sink fell into the linear region while its switch was open, and the change of its channel charge was pushed onto the shared gate IM. In the schematic transients of the settle of that version, IM rose by about 100 mV at each start of the discharge, I2 reached 37 uA against 23 uA, and I1 started each charge about 40% high. Steering costs I2 during the charge, about 24 uA of average supply, which the plan's supply table did not have, and the configuration now budgets it (22 uA, branch i2_steered).
 
 | group | devices | W/L (um) |
 |---|---|---|
 | master diode, I1 leg | 4 + 2 stacks of 2 | 2.795/10 |
 | comp_low bias | 1 stack of 2 | 1.395/10 |
-| I2 sink | 23 stacks of 2 | 3.11/10 |
-| PMOS diode and I1 source | 2 + 2 | 4.99/10 |
+| I2 sink | 23 stacks of 2 | 2.95/10 |
+| PMOS diode, I1 source and the level stack's unit | 2 + 2 + 1 | 4.99/10 |
 | comp_high bias | 1 | 1.25/10 |
 | I1 switch (PMOS), I2 switch (NMOS) | 1 each | 1.125/0.5, 1.84/0.5 |
-| dump switches (NMOS on the I1 side, PMOS on the I2 side) | 1 each | 0.3/0.5, 0.305/0.5 |
+| I1 dump switch (NMOS) | 1 | 0.3/0.5 |
+| I2 cascode XMC (NMOS, gm/ID 17 at the I2 of code 31) | 1, 4 fingers | 31.84/0.5 |
+| I2 dump XDM2 (PMOS, well on LV, 40 mV at the I2 of code 31 from 1.35 V) | 1, 2 fingers | 12.3/0.5 |
+| level follower XLF (NMOS, gm/ID 15 at the I2 of code 31) | 1, 3 fingers | 21.255/0.5 |
+| replica diode XLR, cascode bias diode XCB and LV sink XLB (NMOS) | 1, 1 stack of 2, 1 stack of 2 | 0.59/1, 0.95/10, 0.95/10 |
+| VCAS decoupling XCD (NMOS gate) | 1 | 10/10 |
+
+### I2 path
+
+The first whole oscillator, assembled from the six extracted cells, stepped RAMP up by 62 to 78 mV when DIS rose and missed the ramp peak-to-peak row at every corner run (1.252 to 1.277 V). The I2 sink drain NS carries 97.5 fF of wiring, the old PMOS dump held it near VDD - 0.45 V during the charge, and the I2 switch put that charge onto RAMP. ramp_core now keeps the long NS route still and dumps only a short node.
+
+- An NMOS cascode XMC sits beside the I2 switch, between NS and the switch node NX. NS stays a cascode Vgs under VCAS in both phases, so its wiring moves no charge and its drain-gate coupling no longer kicks the master gate IM.
+- During the charge the PMOS XDM2 dumps NX to the level LV. Its well is tied to LV, so it has no body effect and passes the whole steered I2 of code 31 (about 31 uA) with 37 to 43 mV of drop.
+- LV comes from the follower XLF. Its gate VG sits on a stack fed by one PMOS source unit XPV (1 uA at the nominal code): the replica diode XLR on top of the cascode bias diode XCB, whose gate is VCAS. XLB copies XCB and keeps 1 uA in XLF while the dump is off, and the gate XCD decouples VCAS against the cascode's own drain coupling. Every level follows the master current, and nothing is taken from the VH port.
+
+The sizing tool sizes these devices in step 4 from the gm/ID tables: the cascode and the follower at their gm/ID at the I2 of code 31, the dump as a switch for its drop from LV, XCB for VCAS = 1.25 V and XLR for LV = 1.35 V at the nominal code (configs/pwm800k.toml, design), and XCD for 100 um2 of gate.
+
+LV sits 0.25 to 0.5 V under the peak, where the plan dumped near the peak. As DIS rises it turns the dump off and couples NX upward through the dump's gate, before the switch closes. In schematic runs of the step bench while the circuit was chosen, a level of about 1.55 V at code 31 gave a step of up to 7.5 mV at ss and 3.6 V, and about 1.4 V gave up to 3.9 mV. A level under the peak can only take charge from RAMP, and the 4.2 fF of wiring on NX in the drawn cell makes that less than 2 mV. A lower VG also leaves XPV more room under a 3.0 V supply (Crossings, below). The dump is a PMOS on DIS and not an NMOS on an inverted DIS, because an inverter would add its delay to the gap at the trough in which neither the switch nor the dump conducts.
+
+That gap is the weak point of the circuit. When DIS falls, the switch opens before the dump closes, NX falls for a fraction of a nanosecond, and NS and IM follow. This dip sets both the sink margin and the IM ripple figures of the step bench (below).
 
 ## Reference and top cell
 
-vi_ref forces VL across a bent rppd resistor (0.5 um wide, 11 segments of 18.965 um, about 110 kOhm) with a PMOS-input amplifier and an NMOS follower, and the follower current flows out of a PMOS diode of four 6.38/10 um units, whose gate PB biases every PMOS copy of the reference. The amplifier's tail is an rppd resistor from VDD (65 segments of 28.67 um), so the amplifier draws current whenever VDD is up and does not depend on the current it sets. The input pair has its bulk on VDD; the body effect raises the tail node to about 1.84 V, which leaves room above the follower gate at about 1.40 V.
+vi_ref forces VL across a bent rppd resistor (0.5 um wide, 11 segments of 18.94 um, about 110 kOhm) with a PMOS-input amplifier and an NMOS follower, and the follower current flows out of a PMOS diode of four 6.38/10 um units, whose gate PB biases every PMOS copy of the reference. The amplifier's tail is an rppd resistor from VDD (65 segments of 28.67 um), so the amplifier draws current whenever VDD is up and does not depend on the current it sets. The input pair has its bulk on VDD; the body effect raises the tail node to about 1.84 V, which leaves room above the follower gate at about 1.40 V.
 
 pwm800k_osc places vi_ref, ramp_core, cap_array, both comparators and the latch. Until the trim DAC is built, the master current comes from four PMOS devices of 4.99/10 um on PB, the copy of the reference that the DAC gives at the nominal code, (47 + 14)/(47 + 31) of full scale. The ports TRIM4 to TRIM0 join the top cell with the DAC.
 
@@ -152,7 +170,7 @@ cap_array is 25 cap_cmim tiles of 6.875 by 6.875 um, 72.0 fF each by the hand va
 
 ## Supply
 
-At tt the schematic oscillator draws 51.3 uA (57.6 uA at ff_bcs), within the 80 uA limit and above the 33 uA of the plan. The branches measured at tt in the prediction run of `make size` are the reference 5.2 uA, the amplifier 1.5 uA, the master 4.1 uA, the I1 leg and I1 3.9 uA, the steered I2 24.4 uA, and the comparators and latch 12.3 uA (15 uA budget).
+At tt the schematic oscillator draws 51.8 uA (58.1 uA at ff_bcs), within the 80 uA limit and above the 33 uA of the plan. The branches measured at tt in the prediction run of `make size` are the reference 5.2 uA, the amplifier 1.5 uA, the master 4.1 uA, the I1 leg and I1 3.9 uA, the steered I2 22.8 uA, the level stack and the LV sink 2.1 uA (2.5 uA budget), and the comparators and latch 12.3 uA (15 uA budget).
 
 ## Simulation settings
 
@@ -168,14 +186,14 @@ The tool's oscillator transients use Gear integration with reltol 1e-4. With the
 - Every port is labelled on metal in the top cell.
 - The channel tracks are packed by a depth-first search with pruning. The earlier search over every order of the nets ran 7 minutes on the ten channel nets of the new comp_low without an answer.
 
-Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resistance extraction also served cap_array, which has no MOS, so no cell keeps "c". The areas and wiring capacitances below come from the sign-off run of `.ci/run` on the merge of the three new cells.
+Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resistance extraction also served cap_array, which has no MOS, so no cell keeps "c". The areas and wiring capacitances below come from the sign-off run of `.ci/run` on the merge of the three new cells, and those of ramp_core from the sign-off run of `make check` on the merge of the redrawn ramp_core, which had 8838 um^2 and 654.0 fF before the cascode.
 
 | cell | area (um^2) | wiring (fF) | devices |
 |---|---|---|---|
 | comp_high | 1506 | 76.3 | 38 and dummies |
 | comp_low | 1466 | 91.6 | 26 and dummies |
 | rs_latch | 660 | 63.4 | 20 |
-| ramp_core | 8838 | 654.0 | 69 and dummies |
+| ramp_core | 10028 | 747.0 | 78 and dummies |
 | cap_array | 1792 | 44.4 | 25 cmim tiles |
 | vi_ref | 4499 | 230.0 | 9 MOS and dummies, 2 rppd |
 
@@ -209,27 +227,47 @@ The sizes are those of the Ramp core section. The cell is drawn by layout/ramp_c
 
 - The NMOS bank is six rows of five stacks in one ptap ring. The two devices of a stack sit side by side, and a Metal1 bridge joins the source strip of the upper device to the drain strip of the lower one, so no middle net reaches a routing track. Every device has the same orientation, and every row has a shorted dummy at each end.
 - The master diode stacks sit in rows 2 and 3 at columns 1 and 3, the two I1 leg stacks at (1, 2) and (4, 2), and the comp_low bias stack at (2, 2). The diode and the leg share one centroid, and the centroid of the sink is 0.02 of a row away from it.
-- A row of ptap tiles lies between every two rows. The drains of each row land on tracks beside it, and Metal2 risers at the right end of the rows carry them up to the channel. One Metal2 riser joins the IM bars of all rows. Grounded tracks keep NS away from the IM bar and from the PD tracks.
-- The PMOS row in its ntap ring holds a dummy, XPS1, XPD1, XPD2, XPS2 and a dummy, then XPBH and the switches. The switches of both rings sit at the right end, next to RAMP.
+- A row of ptap tiles lies between every two rows. The drains of each row land on tracks beside it, and Metal2 risers at the right end of the rows carry them up to the channel. One Metal2 riser joins the IM bars of all rows. Grounded tracks keep NS away from the IM bar and from the PD tracks. XDM1 sits at the right end of the top row.
+- The I2 switch block is a ptap ring of its own to the right of the bank, its top level with the bank's. XMC (four fingers) and XSW2 sit 1 um apart, and XDM2 lies beside them in an NWell of its own on LV, with an ntap ring on LV that also carries its sources, 7.2 um from the VDD NWell. NX is the two drains of XMC, the source of XSW2 and the drain of XDM2, joined by one Metal2 line of about 9 um under them. NS reaches XMC from the bank's NS riser over a channel track of about 10 um. XCD lies below, and its gate runs up the ring's side into the gate bar of XMC.
+- The level ring is a ptap ring at the upper left, above the channel. The XCB stack lies between dummies in the row next to the channel, and the XLB stack, in the same cell and orientation, between dummies in the row above it at the same x, with a VSS rail between the rows. XLR and XLF sit beside them, and the drains of XLF reach the VDD bar of the PMOS ring on Metal2. One row for both stacks with their dummies would be 65 um long.
+- The PMOS row in its ntap ring holds XPV, a dummy, XPS1, XPD1, XPD2, XPS2 and a dummy, then XPBH and XSW1.
+- The channel between the rings carries IM with NS, VCAS, PD, VG with IBN, IBP, LV, PS, RAMP, CHGB and DIS, from the bottom, so the quiet nets lie away from RAMP and DIS.
 
-The bench (benches/ramp_core.sp) feeds 4 uA into IM, forces RAMP with a voltage source and drives CHGB and DIS as the latch does. I1 is IM/2 through two stages and I2 is IM x (23 x 3.11)/(4 x 2.795) = 25.59 uA through one. The bounds hold the systematic error of each stage within its 3-sigma mismatch budget of 1.5%, so I1 stays within 1.94 to 2.06 uA and I2 within 25.21 to 25.97 uA. The swing rows take I1 and I2 from 0.524 V (VL less the 46 mV undershoot) to 1.74 V (VH plus the 20 mV overshoot) at VDD 3.0 V. A VDD step of 0.6 V moves the drain-source voltage of the I1 source as 0.6 V of RAMP would, so a change of x% over the 1.216 V swing moves the charge time, 92% of the period, by 0.45x%. Half of the 1% line budget then allows 1.1%. I2 takes the same bound, which a sink that left saturation at the trough would exceed many times over. The leakage is the current into RAMP with both switches off, bounded by a tenth of the 0.27% that the trim leaves to the period row. Each mirror stage is printed as 100 times its current ratio over the width and count ratio, so the sigma of 40 samples is in percent of the mean.
+The bench (benches/ramp_core.sp) feeds 4 uA into IM, forces RAMP with a voltage source and drives CHGB and DIS as the latch does. I1 is IM/2 through two stages and I2 is IM x (23 x 2.95)/(4 x 2.795) = 24.28 uA through one. The bounds hold the systematic error of each stage within its 3-sigma mismatch budget of 1.5%, so I1 stays within 1.94 to 2.06 uA and I2 within 23.91 to 24.64 uA. The I2 bounds were 25.21 to 25.97 uA for the sink of 3.11 um before the cascode, by the same rule. The swing rows take I1 and I2 from 0.524 V (VL less the 46 mV undershoot) to 1.74 V (VH plus the 20 mV overshoot) at VDD 3.0 V. A VDD step of 0.6 V moves the drain-source voltage of the I1 source as 0.6 V of RAMP would, so a change of x% over the 1.216 V swing moves the charge time, 92% of the period, by 0.45x%. Half of the 1% line budget then allows 1.1%. I2 takes the same bound, which a sink that left saturation at the trough would exceed many times over. The leakage is the current into RAMP with both switches off, bounded by a tenth of the 0.27% that the trim leaves to the period row. Each mirror stage is printed as 100 times its current ratio over the width and count ratio, so the sigma of 40 samples is in percent of the mean. The PD leg is the VDD current with RAMP at VDD less the IBN copy and less the source unit XPV, which the bench pulls into a source of its own by tying VG to VSS through a switch for that one operating point.
 
-Extracted netlist at the seven corners (3.3 V, 27 C, the swing rows at 3.0 V), from the sign-off run of `.ci/run` on the merge of the three new cells. The cell holds no rppd or cmim, so ss_bcs equals ss_wcs and ff_wcs equals ff_bcs.
+The step bench (benches/ramp_core_step.sp) loads RAMP with an ideal 2 pF and drives CHGB and DIS as the latch does, at the master currents of code 0 and code 31 (47/61 and 78/61 of the 4 uA). RAMP charges from 50 mV under the peak, CHGB and DIS rise at 1.74 V, and a latch in the bench ends the discharge when RAMP falls through 0.524 V. A DC sweep of RAMP with both drives high finds the knee where I2 has fallen 1% below its value at 1.0 V.
+
+| figure | taken as | bounds |
+|---|---|---|
+| step on RAMP (mV) | highest RAMP in the 10 ns after DIS rises, less RAMP at that moment | at most 10, the step budget of the ramp amplitude |
+| dump level (V) | NX 1 ns before CHGB rises | 1.0 to 1.74: under the peak, and far above NS |
+| dump drop (mV), code 31 | LV less NX at that moment | at most 50 |
+| sink margin (V) | least NS over the cycle, switch edges included, less NS at the knee | at least 0 |
+| IM ripple (mV) | peak-to-peak of IM over the cycle | at most 5; an NS that swings with RAMP gives about 18 |
+| headroom (V), code 31 | 0.524 V less RAMP at the knee | at least 0 |
+
+Extracted netlist at the seven corners (3.3 V, 27 C, the swing rows at 3.0 V), from the sign-off run of `make check` on the merge of the redrawn ramp_core. The cell holds no rppd or cmim, so ss_bcs equals ss_wcs and ff_wcs equals ff_bcs.
 
 | figure | tt | ss_wcs | ff_bcs | sf | fs | bounds |
 |---|---|---|---|---|---|---|
 | I1 at VL (uA) | 2.0121 | 2.0106 | 2.0138 | 2.0122 | 2.0121 | 1.94 to 2.06 |
 | I1 at VH (uA) | 2.0114 | 2.0100 | 2.0129 | 2.0113 | 2.0114 | 1.94 to 2.06 |
-| I2 at VL (uA) | 25.680 | 25.669 | 25.692 | 25.675 | 25.686 | 25.21 to 25.97 |
-| I2 at VH (uA) | 25.837 | 25.825 | 25.851 | 25.831 | 25.844 | 25.21 to 25.97 |
-| I1 change over the swing (%) | 0.060 | 0.052 | 0.069 | 0.064 | 0.056 | 1.1 |
-| I2 change over the swing (%) | 0.669 | 0.660 | 0.677 | 0.665 | 0.674 | 1.1 |
-| leakage at VL (% of I1) | 6.1e-7 | 9.1e-8 | 1.4e-5 | 2.8e-6 | 1.4e-7 | 0.027 |
-| leakage at VH (% of I1) | 6.6e-8 | 7.7e-8 | 1.2e-7 | 5.5e-8 | 6.6e-8 | 0.027 |
+| I2 at VL (uA) | 24.252 | 24.242 | 24.262 | 24.247 | 24.257 | 23.91 to 24.64 |
+| I2 at VH (uA) | 24.264 | 24.255 | 24.274 | 24.260 | 24.269 | 23.91 to 24.64 |
+| I1 change over the swing (%) | 0.061 | 0.052 | 0.068 | 0.064 | 0.056 | 1.1 |
+| I2 change over the swing (%) | 0.090 | 0.097 | 0.083 | 0.093 | 0.087 | 1.1 |
+| leakage at VL (% of I1) | 5.4e-7 | 3.0e-8 | 1.4e-5 | 2.8e-6 | 6.2e-8 | 0.027 |
+| leakage at VH (% of I1) | 1.4e-7 | 1.5e-7 | 3.0e-8 | 1.3e-7 | 1.5e-7 | 0.027 |
+| step on RAMP, code 0 / 31 (mV) | 2.28 / 2.54 | 2.46 / 2.67 | 2.05 / 2.35 | 2.54 / 2.76 | 2.00 / 2.23 | 10 |
+| dump level, code 0 / 31 (V) | 1.268 / 1.437 | 1.317 / 1.491 | 1.216 / 1.379 | 1.296 / 1.469 | 1.238 / 1.403 | 1.0 to 1.74 |
+| dump drop, code 31 (mV) | 34.4 | 37.2 | 32.0 | 31.1 | 38.1 | 50 |
+| sink margin, code 0 / 31 (V) | 0.075 / 0.056 | 0.069 / 0.049 | 0.081 / 0.062 | 0.073 / 0.053 | 0.078 / 0.058 | 0 |
+| IM ripple, code 0 / 31 (mV) | 1.21 / 2.09 | 1.22 / 2.21 | 1.18 / 2.00 | 1.22 / 2.16 | 1.20 / 2.03 | 5 |
+| headroom, code 31 (V) | 0.117 | 0.107 | 0.126 | 0.112 | 0.121 | 0 |
 
-Over 40 mismatch samples at tt the stage ratios have a sigma of 0.319% (IM to the I2 sink), 0.405% (IM to the I1 leg) and 0.350% (the PMOS diode to the I1 source), against 0.5% a stage. The leg stage has the least margin. A run of 300 samples of the extracted cell at tt (`signoff sim signoff/pwm800k.toml ramp_core --samples 300`, during the layout work) gave 0.46% for it, so a 40-sample draw can come near the row when the extracted devices are ordered differently. The unit tests compare I1, I2 and the leg current on the schematic at tt with IM times the ratios read from the netlist, within 2%.
+The cascode took the I2 change over the swing from 0.67% to 0.09%. Over 40 mismatch samples at tt the stage ratios have a sigma of 0.225% (IM to the I2 sink), 0.387% (IM to the I1 leg) and 0.307% (the PMOS diode to the I1 source), against 0.5% a stage. The leg stage has the least margin. A run of 300 samples of the earlier extracted cell at tt (`signoff sim signoff/pwm800k.toml ramp_core --samples 300`) gave 0.46% for it, so a 40-sample draw can come near the row when the extracted devices are ordered differently. The unit tests compare I1, I2 and the leg current on the schematic at tt with IM times the ratios read from the netlist, within 2%.
 
-The extracted NS carries about 130 fF, of which 97.5 fF is wiring, and it sits near VDD - 0.45 V while the dump switch holds it during the charge. In a transient run outside the benches during the layout work (tt, the extracted cell, an ideal 2 pF on RAMP, ideal switch drives and 4 uA into IM), RAMP rose by 58 mV in the 2 ns after DIS rose, against 6 mV on the schematic, and the discharge ended 84 mV higher. This kick lowers the trough and raises the ramp amplitude in the oscillator, where the ramp_pp and discharge_time rows of the osc bench will hold it. Dumping NS nearer to VH would reduce it, and it is left for the top cell.
+The extracted NX carries 4.2 fF of wiring, against about 18 fF that the plan's review allows on a node dumped near VDD, and NS still carries about 98 fF, which the cascode now holds still. On the schematic, run through the unit tests' deck runner at tt, ss and ff, the same bench gives steps of 3.4 to 4.3 mV and sink margins of 0.018 to 0.044 V, so the wiring of the drawn cell helps both. The wiring holds NX up while the switch and the dump hand over at the trough. The least NS of a cycle comes in that handover, a dip of about 0.15 V shorter than a nanosecond, and so does most of the IM ripple. `tests/test_ramp_core_step.py` plants the old case, an NX dumped at VDD with 97.5 fF of route on it, which steps RAMP by more than 10 mV, and checks that the same route on an NX dumped at LV stays within the row. It also shows that a sink without the cascode fails the IM ripple rows and a VCAS pulled low fails the sink margin and headroom rows.
 
 ## cap_array
 
@@ -291,10 +329,10 @@ The benches of the three new cells were run the same way on the extracted netlis
 | figure | -40 C | 125 C | bounds at 27 C |
 |---|---|---|---|
 | I1 at VL, VH (uA) | 2.008, 2.008 | 2.008, 2.007 | 1.94 to 2.06 |
-| I2 at VL, VH (uA) | 25.68, 25.85 | 25.64, 25.79 | 25.21 to 25.97 |
-| I1, I2 change over the swing (%) | 0.047, 0.707 | 0.061, 0.734 | 1.1 |
-| leakage at VL, VH (% of I1) | 6.5e-8, 5.0e-8 | 2.8e-4, 1.7e-4 | 0.027 |
-| stage sigma, sink, leg, source (%, 40 samples) | 0.349, 0.444, 0.395 | 0.258, 0.324, 0.284 | 0.5 |
+| I2 at VL, VH (uA) | 24.23, 24.24 | 24.23, 24.27 | 23.91 to 24.64 |
+| I1, I2 change over the swing (%) | 0.047, 0.055 | 0.061, 0.363 | 1.1 |
+| leakage at VL, VH (% of I1) | 9.7e-9, 1.0e-7 | 2.8e-4, 1.7e-4 | 0.027 |
+| stage sigma, sink, leg, source (%, 40 samples) | 0.246, 0.425, 0.342 | 0.183, 0.311, 0.255 | 0.5 |
 | reference current (uA) | 4.760 | 4.620 | 4.674 to 5.826 |
 | reference against VL/R at 27 C | 1.0083 | 0.9785 | 0.9965 to 1.0035 |
 | reference change from 3.0 to 3.6 V (%) | 0.012 | 0.029 | -0.25 to 0.25 |
@@ -302,7 +340,23 @@ The benches of the three new cells were run the same way on the extracted netlis
 | power-up reaches the current | yes | yes | yes |
 | cap_array capacitance (pF) | 2.005 | 2.006 | 1.62 to 2.025 |
 
-The reference current follows the rppd temperature coefficients (170 ppm/K and 0.4 ppm/K^2), which make R about 2% higher at 125 C and 1% lower at -40 C. That puts the current 1.2% under the lower bound of the 27 C row at ss_wcs and 125 C, and moves the ratio to the 27 C hand value by the same amount. Both are the R·C drift of the plan's "Supply and temperature", which the trim does not follow and the temp_drift row of the osc bench will hold. The leg stage of ramp_core reaches 0.444% at -40 C, which is its least margin of all the runs.
+The ramp_core figures are those of the redrawn cell with the cascode (`signoff sim signoff/pwm800k.toml ramp_core --corner ss_wcs --at temp=-40,125 --at vdd=3.0`), and the vi_ref and cap_array figures those of the cells as first drawn. The reference current follows the rppd temperature coefficients (170 ppm/K and 0.4 ppm/K^2), which make R about 2% higher at 125 C and 1% lower at -40 C. That puts the current 1.2% under the lower bound of the 27 C row at ss_wcs and 125 C, and moves the ratio to the 27 C hand value by the same amount. Both are the R·C drift of the plan's "Supply and temperature", which the trim does not follow and the temp_drift row of the osc bench will hold. The leg stage of ramp_core reaches 0.425% at -40 C, which is its least margin of these runs. Hot, the I2 change over the swing grows to 0.36%, because the sink comes near its knee at the trough (below).
+
+The step bench of ramp_core was run on the extracted cell at ss_wcs at both temperatures and both supply ends:
+
+    signoff sim signoff/pwm800k.toml ramp_core_step --corner ss_wcs --at temp=-40,125 --at vdd=3.0,3.6
+
+| figure | -40 C, 3.0 V | -40 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V | bounds at 27 C |
+|---|---|---|---|---|---|
+| step on RAMP, code 0 / 31 (mV) | 1.96 / 2.05 | 2.48 / 2.58 | 2.46 / 2.55 | 3.66 / 4.22 | 10 |
+| dump level, code 0 / 31 (V) | 1.293 / 1.437 | 1.307 / 1.452 | 1.340 / 1.554 | 1.354 / 1.575 | 1.0 to 1.74 |
+| dump drop, code 31 (mV) | 35.3 | 34.7 | 40.9 | 40.2 | 50 |
+| sink margin, code 0 / 31 (V) | 0.079 / 0.085 | 0.077 / 0.083 | 0.046 / -0.016 | 0.042 / -0.016 | 0 |
+| IM ripple, code 0 / 31 (mV) | 1.01 / 1.49 | 1.18 / 1.65 | 1.64 / 4.49 | 1.82 / 4.56 | 5 |
+| headroom, code 31 (V) | 0.158 | 0.161 | 0.011 | 0.020 | 0 |
+| VG, code 31 (V) | 2.542 | 2.544 | 2.632 | 2.641 | |
+
+Cold, as the plan's headroom table asks, sink, cascode and switch keep 0.158 V at the trough with the current of code 31. Hot, the knee of the sink moves up by about 0.11 V on NS, and with the current of code 31 the sink leaves saturation by 16 mV in the dip at the trough handover and keeps only 11 mV of headroom. The IM ripple comes near its 5 mV there. The trim is expected to ask for about 1.16 of the nominal current at ss_wcs, not the 1.28 of code 31, and neither temperature is a corner of the rows, so this stays a listed weakness of the crossings. The dump keeps its drop within 41 mV and its level under the peak everywhere, and VG stays at least 0.36 V under the 3.0 V supply.
 
 
 ## Whole oscillator
@@ -311,7 +365,7 @@ The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on R
 
 | figure | taken as |
 |---|---|
-| period_us | mean interval between the rising crossings of RAMP about (VH+VL)/2 after the release, interpolated between samples |
+| period_us | last whole interval between the rising crossings of RAMP about (VH+VL)/2 after the release, interpolated between samples |
 | period_meas_us | the period of the deck's .meas; the command fails where the two differ by more than 1% |
 | period_first_us, period_last_us, period_settle_pct | the first and last interval, and the first against the last in % |
 | ramp_peak_v, ramp_trough_v, ramp_pp_v | greatest peak, least trough and their difference, from the raw samples with the steps |
@@ -320,25 +374,49 @@ The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on R
 | step_mv | largest rise of RAMP within 5 ns after DIS crosses VDD/2 upward |
 | first_cycle_us | RST falling to the trough of the first discharge whose peak lies within VH to VL + 1.242 V and whose trough lies within VH - 1.242 V to VL |
 
-The 1.242 V is read from the ramp_pp row of the limits. Until the top cell is laid out, signoff holds ramp_pp, discharge_time and supply_current on its schematic. At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
+The 1.242 V is read from the ramp_pp row of the limits. Until the top cell is laid out, signoff holds ramp_pp, discharge_time and supply_current on its schematic, which takes the schematic of every cell. At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
 
-Schematic at the seven corners (3.3 V, 27 C), from `signoff run signoff/pwm800k.toml --only spec`:
+Schematic at the seven corners (3.3 V, 27 C, nominal code), from the sign-off run of `make check` on the merge of the redrawn ramp_core:
 
 | figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
 |---|---|---|---|---|---|---|---|---|
-| period, crossings (us) | 1.2506 | 1.4944 | 1.0287 | 1.0329 | 1.4894 | 1.2516 | 1.2496 | |
-| period, .meas (us) | 1.2497 | 1.4934 | 1.0278 | 1.0324 | 1.4874 | 1.2507 | 1.2486 | |
-| first interval against the last (%) | 0.157 | one interval | 0.178 | 0.096 | one interval | 0.151 | 0.157 | |
-| ramp peak, trough (V) | 1.754, 0.530 | 1.749, 0.533 | 1.758, 0.527 | 1.752, 0.523 | 1.753, 0.536 | 1.754, 0.530 | 1.753, 0.531 | |
-| ramp peak-to-peak (V) | 1.223 | 1.217 | 1.231 | 1.229 | 1.217 | 1.224 | 1.222 | 1.058 to 1.242 |
-| charge time (us) | 1.150 | 1.375 | 0.945 | 0.950 | 1.369 | 1.151 | 1.149 | |
-| discharge time (us) | 0.1000 | 0.1189 | 0.0825 | 0.0827 | 0.1187 | 0.1001 | 0.1001 | 0.13 |
-| supply (uA) | 51.3 | 46.3 | 57.6 | 57.0 | 46.8 | 51.4 | 51.3 | 80 |
-| step on RAMP when DIS rises (mV) | 20.5 | 17.1 | 23.6 | 16.4 | 22.1 | 20.9 | 19.9 | |
-| first cycle (us) | 1.237 | 1.480 | 1.015 | 1.016 | 1.478 | 1.237 | 1.237 | 2 |
+| untrimmed period, crossings (us) | 1.2496 | 1.4947 | 1.0272 | 1.0322 | 1.4892 | 1.2505 | 1.2487 | |
+| untrimmed period, .meas (us) | 1.2496 | 1.4941 | 1.0272 | 1.0322 | 1.4877 | 1.2505 | 1.2487 | |
+| first interval against the last (%) | 0.110 | one interval | 0.124 | 0.047 | one interval | 0.106 | 0.113 | |
+| ramp peak, trough (V) | 1.739, 0.530 | 1.737, 0.532 | 1.742, 0.527 | 1.742, 0.523 | 1.737, 0.535 | 1.740, 0.529 | 1.739, 0.530 | |
+| ramp peak-to-peak (V) | 1.210 | 1.205 | 1.215 | 1.219 | 1.202 | 1.211 | 1.208 | 1.058 to 1.242 |
+| charge time (us) | 1.150 | 1.375 | 0.945 | 0.949 | 1.369 | 1.151 | 1.149 | |
+| discharge time (us) | 0.1000 | 0.1191 | 0.0827 | 0.0830 | 0.1187 | 0.1000 | 0.1000 | 0.13 |
+| supply (uA) | 51.8 | 46.7 | 58.1 | 57.6 | 47.1 | 51.8 | 51.8 | 80 |
+| step on RAMP when DIS rises (mV) | 6.0 | 4.8 | 7.4 | 6.1 | 5.8 | 6.5 | 5.5 | |
+| first cycle (us) | 1.235 | 1.478 | 1.014 | 1.015 | 1.476 | 1.235 | 1.235 | 2 |
 
-The tt figures agree with the settle of the sizing tool (1.2506 us, 1.1496 us, 0.1000 us, 51.3 uA, 0.530 to 1.754 V). The .meas period spans the last whole cycle and lies within 0.01% of the last interval where there are two. The crossing mean is 0.04 to 0.14% above it, because the first interval after the release is 1.0 to 2.0 ns longer; at ss_wcs and ff_wcs the only interval is that first one. The ten-cycle run that compares the first settled period with cycles 5 to 10 (review E2) was not made. The steps of 16 to 24 mV are those of the ramp_core on these schematics, without the cascode and dump level of the architecture's section "Ramp amplitude".
+These untrimmed periods, 1.027 to 1.495 us at the nominal code, set B and the nominal code of the DAC. The ramp stays within 1.219 V at every corner, under the 1.226 V of the plan's amplitude budget. Before the cascode the same bench gave 1.217 to 1.231 V with steps of 16 to 24 mV on the schematic. The schematic, which has no wiring on NX, steps RAMP by 5 to 7 mV when DIS rises, and the extracted cells by under 1 mV (below).
+
+![RAMP, CLK and DIS of the osc bench at tt on the schematic](osc_tt.png)
+
+The .meas period spans the last whole cycle, and the crossing period is taken over the same interval. The first interval after the release is 0.05 to 0.12% longer than the last. Ten-cycle runs of the same deck on the schematic (13.2 us, one ngspice thread each, outside CI) compare the first settled period with the mean of cycles 5 to 10 (review E2):
+
+| corner | first interval (us) | cycles 5 to 10 (us) | difference |
+|---|---|---|---|
+| tt | 1.25094 | 1.24957 | +0.110% |
+| ss_wcs | 1.49466 | 1.49413 (cycles 5 to 8) | +0.035% |
+| ff_bcs | 1.02845 | 1.02718 | +0.124% |
+
+The first interval misses the 0.05% of the plan at tt and ff_bcs, and every later interval agrees with cycles 5 to 10 to the last digit printed. The period of the bench is therefore the last interval, from about 2.03 to 3.28 us, and the first one is printed beside it. Its cause, a settling of about 1.4 ns over the first cycle, was not traced. The osc bench at the cells before the cascode showed it as well (0.10 to 0.18%). At ss_wcs and ff_wcs, where the untrimmed period is 1.49 us, the single interval is the first one, 0.035% long. After the trim every corner runs at 1.25 us and holds two intervals.
+
+The same deck was also run on the six extracted cells of that sign-off run under the schematic of pwm800k_osc, the way the first whole oscillator was assembled (3.4 us, one ngspice thread each, three runs at once, outside CI):
+
+| figure | tt | ss_wcs | ff_bcs | before the cascode |
+|---|---|---|---|---|
+| ramp peak-to-peak (V) | 1.219 | 1.216 | 1.223 | 1.265, 1.252, 1.277 |
+| step on RAMP when DIS rises (mV) | 0.6 | 0.5 | 0.7 | 71, 62, 78 |
+| discharge time (us) | 0.1097 | 0.1295 | 0.0913 | 0.110, 0.129, 0.092 |
+| supply (uA) | 52.2 | 47.0 | 58.5 | 52.0, 46.9, 58.4 |
+| untrimmed period (us) | 1.2958 | 1.5483 | 1.0669 | 1.301, 1.552, 1.072 |
+
+The ramp stays within 1.226 V at the three corners, with 3 mV to spare at ff_bcs. At ss_wcs the untrimmed discharge takes 0.1295 us against the 0.13 us of the row, which holds the trimmed code. The trim raises the master current at the slow corners and shortens that discharge.
 
 At ss_wcs and ss_bcs the operating point converges only through ngspice's transient fallback, which signoff notes; the sizing tool's prediction run at ss_wcs does the same. RAMP starts at the held 0.55 V with DIS and CLK low in both.
 
-One osc transient at tt on the schematic took 13.9 and 14.6 s of wall time in two runs of ngspice on one thread, 4.1 to 4.3 s for each simulated microsecond, and 15.5 s through `signoff sim` with the figures.
+One osc transient at tt on the schematic took 13.9 and 14.6 s of wall time in two runs of ngspice on one thread, 4.1 to 4.3 s for each simulated microsecond (before the cascode). On the extracted cells one transient of 3.4 us took 59 to 63 s with three runs at once on the 8 cores, 17 to 19 s for each simulated microsecond.
