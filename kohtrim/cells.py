@@ -190,7 +190,7 @@ def ramp_core(kit, sizes, sink_units, master_units, leg_units, pmos_units):
     net.mos("XSW1", "RAMP", "CHGB", "PS", "VDD", "pmos", "charge_switch")
     net.mos("XDM1", "PS", "CHGB", "VSS", "VSS", "nmos", "charge_dump")
     # The cascode holds the long NS route still; only the short node NX between it and the switch
-    # moves, and it is dumped to LV below the peak, so RAMP takes no charge when DIS rises.
+    # moves, and it is dumped to LV under the peak, so it gives RAMP no charge when DIS rises.
     net.mos("XMC", "NX", "VCAS", "NS", "VSS", "nmos", "cascode")
     net.mos("XSW2", "RAMP", "DIS", "NX", "VSS", "nmos", "discharge_switch")
     net.mos("XDM2", "NX", "DIS", "LV", "LV", "pmos", "discharge_dump")

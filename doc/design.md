@@ -419,4 +419,4 @@ The ramp stays within 1.226 V at the three corners, with 3 mV to spare at ff_bcs
 
 At ss_wcs and ss_bcs the operating point converges only through ngspice's transient fallback, which signoff notes; the sizing tool's prediction run at ss_wcs does the same. RAMP starts at the held 0.55 V with DIS and CLK low in both.
 
-One osc transient at tt on the schematic took 13.9 and 14.6 s of wall time in two runs of ngspice on one thread, 4.1 to 4.3 s for each simulated microsecond (before the cascode). On the extracted cells one transient of 3.4 us took 59 to 63 s with three runs at once on the 8 cores, 17 to 19 s for each simulated microsecond.
+One osc transient of 3.4 us at tt, with one ngspice thread pinned to one core (`taskset`) beside one other pinned run, took 23 s on the schematic (6.8 s for each simulated microsecond; 13.9 to 14.6 s before the cascode) and 76 s on the extracted cells under the schematic top (22 s for each simulated microsecond). Three extracted runs at once on the 8 cores without pinning took 59 to 63 s each.
