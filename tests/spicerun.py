@@ -62,3 +62,26 @@ def run_deck(deck, cells, folder, corner="tt", temp=27):
     if not figures:
         raise SimulationError(f"{deck.name} printed no figures")
     return figures
+
+
+def garbled_copy(deck, folder, line, replacement):
+    """A copy of a bench deck in folder with one of its lines replaced."""
+    text = Path(deck).read_text()
+    if line not in text:
+        raise ValueError(f"{Path(deck).name} has no line {line!r}")
+    copy = Path(folder) / "garbled.sp"
+    copy.write_text(text.replace(line, replacement))
+    return copy
+
+
+def netlist_copy(cell, folder, replace=(), extra=()):
+    """A copy of a cell netlist in folder, with lines replaced by pattern, each found once, and lines added
+    before its .ends."""
+    text = Path(cell).read_text()
+    for pattern, line in replace:
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"{Path(cell).name}: {pattern!r} matches {count} lines, not one")
+    copy = Path(folder) / Path(cell).name
+    copy.write_text(text.replace(".ends", "\n".join(extra) + "\n.ends"))
+    return copy

@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from spicerun import ROOT, SimulationError, run_deck
+from spicerun import ROOT, SimulationError, garbled_copy, run_deck
 
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist/pwm800k"
@@ -87,8 +87,7 @@ def test_unknown_subcircuit_fails(tmp_path):
 
 
 def test_garbled_bench_fails(tmp_path):
-    garbled = tmp_path / "garbled.sp"
-    garbled.write_text((BENCHES / "rs_latch.sp").read_text().replace(".tran 50p 900n", ".tran fifty 900n"))
+    garbled = garbled_copy(BENCHES / "rs_latch.sp", tmp_path, ".tran 50p 900n", ".tran fifty 900n")
     with pytest.raises(SimulationError):
         run_deck(garbled, [NETLIST / "rs_latch.spice"], tmp_path / "run")
 

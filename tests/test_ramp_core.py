@@ -6,7 +6,7 @@ from collections import Counter
 import gdstk
 import pytest
 
-from spicerun import ROOT, SimulationError, run_deck
+from spicerun import ROOT, SimulationError, garbled_copy, netlist_copy, run_deck
 from layoutrun import kit_environment
 
 sys.path.insert(0, str(ROOT / "layout"))
@@ -58,11 +58,7 @@ def deck_ratios():
 
 
 def cell_with(tmp_path, extra):
-    """A copy of the cell netlist with lines added before its .ends."""
-    text = CELL.read_text()
-    copy = tmp_path / "ramp_core.spice"
-    copy.write_text(text.replace(".ends", "\n".join(extra) + "\n.ends"))
-    return copy
+    return netlist_copy(CELL, tmp_path, extra=extra)
 
 
 @pytest.fixture(scope="module")
@@ -172,12 +168,8 @@ def test_missing_cell_fails(tmp_path):
     ("let i2_high = -i(VRAMP) * 1e6", "let i2_high = -i(VRAMX) * 1e6"),
 ])
 def test_garbled_bench_fails(tmp_path, line, garbled):
-    text = BENCH.read_text()
-    assert line in text
-    garbled_deck = tmp_path / "garbled.sp"
-    garbled_deck.write_text(text.replace(line, garbled))
     with pytest.raises(SimulationError):
-        run_deck(garbled_deck, [CELL], tmp_path / "run")
+        run_deck(garbled_copy(BENCH, tmp_path, line, garbled), [CELL], tmp_path / "run")
 
 
 def test_open_i1_switch_fails_the_i1_rows(tmp_path):

@@ -1,8 +1,6 @@
-import re
-
 import pytest
 
-from spicerun import ROOT, SimulationError, run_deck
+from spicerun import ROOT, SimulationError, garbled_copy, netlist_copy, run_deck
 
 BENCH = ROOT / "benches/ramp_core_step.sp"
 CELL = ROOT / "netlist/pwm800k/ramp_core.spice"
@@ -10,14 +8,7 @@ CODES = ("code0", "code31")
 
 
 def cell_with(tmp_path, replace=(), extra=()):
-    """A copy of the cell netlist with lines replaced by pattern and lines added before its .ends."""
-    text = CELL.read_text()
-    for pattern, line in replace:
-        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-        assert count == 1, pattern
-    copy = tmp_path / "ramp_core.spice"
-    copy.write_text(text.replace(".ends", "\n".join(extra) + "\n.ends"))
-    return copy
+    return netlist_copy(CELL, tmp_path, replace, extra)
 
 
 @pytest.fixture(scope="module")
@@ -88,9 +79,5 @@ def test_missing_cell_fails(tmp_path):
     ("dc VRAMP 1.0 0.2 -0.005", "dc VRAMQ 1.0 0.2 -0.005"),
 ])
 def test_garbled_bench_fails(tmp_path, line, garbled):
-    text = BENCH.read_text()
-    assert line in text
-    deck = tmp_path / "garbled.sp"
-    deck.write_text(text.replace(line, garbled))
     with pytest.raises(SimulationError):
-        run_deck(deck, [CELL], tmp_path / "run")
+        run_deck(garbled_copy(BENCH, tmp_path, line, garbled), [CELL], tmp_path / "run")
