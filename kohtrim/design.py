@@ -285,6 +285,13 @@ def mirror_length(table, gm_id, vds, density_limit, kit_least):
                       f"{density_limit * 1e6:.4f} uA/um2 at gm/ID {gm_id:g}")
 
 
+def gm_id_size(table, current, gm_id, least_length, vds, reason=""):
+    """A device at the shortest table length of at least least_length that carries the current at gm_id."""
+    length = min(value for value in table.lengths if value >= least_length)
+    vgs = table.vgs_at_gm_id(length, gm_id, vds)
+    return mos_size(current / table.at(length, vgs, vds)[0], length, note=f"gm/ID {gm_id:g}{reason}")
+
+
 def diode_size(table, current, vgs, kit_least):
     """(length, width, stack) of the shortest diode that carries the current at this Vgs and is at
     least BIAS_WIDTH_UM wide; past the longest length of the table, devices are stacked."""
@@ -333,25 +340,19 @@ def refine(config, op, tables, mismatch, kit):
     length, width = shortest_length(tables[kit.nmos], load_gm_id, vds, load.current, area, kit.least_length_um[kit.nmos])
     found[load.key] = mos_size(width, length, note=f"gm/ID {load_gm_id:g}, {area:.1f} um2 for the offset")
 
+    nmos = tables[kit.nmos]
     follower = by_key["vi_ref.follower"]
-    gm_id = config.design["follower_gm_id"]
-    length = min(value for value in tables[kit.nmos].lengths if value >= 1.0)
-    vgs = tables[kit.nmos].vgs_at_gm_id(length, gm_id, vds)
-    found[follower.key] = mos_size(follower.current / tables[kit.nmos].at(length, vgs, vds)[0], length,
-                                   note=f"gm/ID {gm_id:g}")
+    found[follower.key] = gm_id_size(nmos, follower.current, gm_id_target(config, follower), 1.0, vds)
 
     level_vgs = None
     for group in by_key.values():
         if group.role not in ("cascode", "level_follower"):
             continue
-        table = tables[kit.nmos]
-        length = min(value for value in table.lengths if value >= kit.least_length_um[kit.nmos])
-        gm_id = gm_id_target(config, group)
-        vgs = table.vgs_at_gm_id(length, gm_id, vds)
-        found[group.key] = mos_size(group.current / table.at(length, vgs, vds)[0], length,
-                                    note=f"gm/ID {gm_id:g} at the I2 of code {top_code(config)}")
+        size = gm_id_size(nmos, group.current, gm_id_target(config, group), kit.least_length_um[kit.nmos], vds,
+                          f" at the I2 of code {top_code(config)}")
+        found[group.key] = size
         if group.role == "level_follower":
-            level_vgs = table.vgs_at_density(length, op.i2 / found[group.key].w, vds)
+            level_vgs = nmos.vgs_at_density(size.l, op.i2 / size.w, vds)
 
     for group in by_key.values():
         if group.role not in DIODES:

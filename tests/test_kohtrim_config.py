@@ -86,9 +86,20 @@ def test_vh_at_the_lowest_supply_fails():
         load_with(set_thresholds(3.0, 0.57))
 
 
+def test_dump_level_at_the_cascode_gate_fails():
+    with pytest.raises(ConfigError, match="design.level_v must lie above design.cascode_gate_v"):
+        load_with(lambda values: values["design"].update(level_v=values["design"]["cascode_gate_v"]))
+
+
+def test_dump_level_just_above_the_cascode_gate_loads():
+    config = load_with(lambda values: values["design"].update(level_v=values["design"]["cascode_gate_v"] + 0.001))
+    assert config.design["level_v"] > config.design["cascode_gate_v"]
+
+
 # MISSING, GARBLED AND UNKNOWN
 @pytest.mark.parametrize("section, key", [("thresholds", "vh"), ("timing", "discharge_us"), ("capacitor", "tiles"),
-                                          ("budget", "mirror_sigma_pct"), ("design", "mirror_gm_id")])
+                                          ("budget", "mirror_sigma_pct"), ("design", "mirror_gm_id"),
+                                          ("design", "cascode_gate_v")])
 def test_missing_key_is_named(section, key):
     def change(values):
         del values[section][key]

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 
@@ -64,6 +65,39 @@ def test_density_out_of_reach_fails():
     table = Table(flat_rows({10.0: 0.4e-6}))
     with pytest.raises(DesignError, match="no length or stack"):
         design.mirror_length(table, 5.0, 1.0, 1e-12, 0.45)
+
+
+# TRIM CODES
+def test_code_factors_of_pwm800k(config):
+    assert design.code_factor(config, 0) == pytest.approx(47 / 61)
+    assert design.code_factor(config, config.nominal_code) == 1
+    assert design.code_factor(config, design.top_code(config)) == pytest.approx(78 / 61)
+
+
+def test_step_bench_runs_the_currents_of_code_0_and_the_top_code(config):
+    text = (ROOT / "benches/ramp_core_step.sp").read_text()
+    found = [float(eval(expression)) for expression in re.findall(r"let scale = ([\d /]+)$", text, re.MULTILINE)]
+    assert found == [pytest.approx(design.code_factor(config, 0)),
+                     pytest.approx(design.code_factor(config, design.top_code(config)))]
+
+
+# BIAS DIODES
+def test_shortest_diode_of_the_least_width():
+    table = Table(flat_rows({1.0: 4e-6, 4.0: 1e-6, 10.0: 0.4e-6}))
+    # 2 uA at 4 uA/um is 0.5 um wide, the least width; a little less current needs the next length.
+    assert design.diode_size(table, 2e-6, 0.9, 0.45) == (1.0, pytest.approx(0.5), 1)
+    assert design.diode_size(table, 1.99e-6, 0.9, 0.45) == (4.0, pytest.approx(1.99), 1)
+
+
+def test_diode_stacks_past_the_longest_length():
+    table = Table(flat_rows({1.0: 4e-6, 10.0: 2e-6}))
+    assert design.diode_size(table, 0.6e-6, 0.9, 0.45) == (10.0, pytest.approx(0.6), 2)
+
+
+def test_diode_out_of_reach_fails():
+    table = Table(flat_rows({10.0: 1e-3}))
+    with pytest.raises(DesignError, match="no diode"):
+        design.diode_size(table, 1e-9, 0.9, 0.45)
 
 
 # PASSIVES AGAINST THE HAND VALUES
