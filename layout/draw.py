@@ -294,10 +294,11 @@ class Cell:
         self.gate_contact(placed, "down" if rail_above else "up")
         pads = placed.gate_pads
         strips = placed.strips
+        left, right = min(s[0] for s in strips), max(s[2] for s in strips)
         if rail_above:
-            self.box("Metal1", rect(strips[0][0], pads[0][1], strips[-1][2], min(s[1] for s in strips)))
+            self.box("Metal1", rect(left, pads[0][1], right, min(s[1] for s in strips)))
         else:
-            self.box("Metal1", rect(strips[0][0], max(s[3] for s in strips), strips[-1][2], pads[0][3]))
+            self.box("Metal1", rect(left, max(s[3] for s in strips), right, pads[0][3]))
         self.strap(placed, "s", rail)
         self.strap(placed, "d", rail)
 
