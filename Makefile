@@ -8,7 +8,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES := configs/$(CONFIG).toml configs/$(CONFIG).sizes.toml
 TOOL := $(wildcard kohtrim/*.py)
 BUILT := build/netlist/$(CONFIG)
-LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+TOP := $(CONFIG)_osc
+LAYOUTS := $(DRAWN:%=build/gds/%.gds) build/gds/$(TOP).gds
 
 .PHONY: all $(CONFIG) size size-check netlists layouts test signoff check clean
 
@@ -41,6 +42,9 @@ build/gds/%.gds: layout/%.py layout/draw.py build/devices/devices.gds $(BUILT)/.
 	$(PYTHON) layout/$*.py --netlist $(BUILT)/$*.spice
 
 build/gds/comp_high.gds build/gds/comp_low.gds: layout/comparator.py
+
+build/gds/$(TOP).gds: layout/top.py layout/draw.py $(DRAWN:%=build/gds/%.gds) build/devices/devices.gds $(BUILT)/.written
+	$(PYTHON) layout/top.py --netlist $(BUILT)/$(TOP).spice
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -rxX tests
