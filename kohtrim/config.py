@@ -63,6 +63,7 @@ class Config:
 
         self.ramp_load_ff = self.number("load.ramp_ff", low=0, allow_zero=True)
         self.comparator_load_ff = self.number("load.comparator_ff", low=0, allow_zero=True)
+        self.wiring_load_ff = self.number("load.wiring_ff", low=0, allow_zero=True)
         self.clk_load_ff = self.number("load.clk_ff", low=0, allow_zero=True)
         self.reference_ua = self.number("reference.current_ua", low=0)
         self.amplifier_ua = self.number("reference.amplifier_ua", low=0)
@@ -102,6 +103,11 @@ class Config:
         if not isinstance(branches, dict) or not branches:
             raise ConfigError(f"{self.path}: budget.supply_ua must be a table of branch budgets")
         self.supply_budget = {name: self.number(f"budget.supply_ua.{name}", low=0) for name in branches}
+
+    @property
+    def ramp_loads_ff(self):
+        """Everything on RAMP besides the tiles."""
+        return self.ramp_load_ff + self.comparator_load_ff + self.wiring_load_ff
 
     # READERS
     def get(self, dotted):

@@ -28,6 +28,9 @@ def deck(config, corner_lines, netlists, top, probes, vdd=None, title="oscillato
         f"VRST RST 0 pwl(0 {vdd:g} {RELEASE_NS}n {vdd:g} {RELEASE_NS + 1}n 0)",
         f"XOSC VDD 0 VH VL RST RAMP CLK {top}",
         f"CRAMP RAMP 0 {config.ramp_load_ff:g}f",
+        # The schematic has no routing, so CWIRE stands in for the RAMP wiring that extraction of the top
+        # gives, which the tiles are sized to leave room for.
+        f"CWIRE RAMP 0 {config.wiring_load_ff:g}f",
         f"CCLK CLK 0 {config.clk_load_ff:g}f",
         # RAMP floats under RST with both switches off, and at ss_wcs the operating point then failed to
         # converge and left RAMP near 0 V; a switch holds it 20 mV under VL until RST falls.

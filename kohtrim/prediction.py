@@ -43,7 +43,7 @@ def predict(config, op, sizes, tables, passives):
     """I1, I2, rise and fall times and supply by hand from the sizes, the tables and the passive values.
 
     The amplifier is taken as ideal, mirrors copy by their width ratios with gds/ID from the tables
-    for the drain voltages, and the ramp runs from VL to VH into the tiles and the RAMP load.
+    for the drain voltages, and the ramp runs from VL to VH into the tiles, the RAMP loads and the wiring.
     """
     kit = config.kit
     nmos, pmos = tables[kit.nmos], tables[kit.pmos]
@@ -75,7 +75,7 @@ def predict(config, op, sizes, tables, passives):
     drains = config.design["cascode_gate_v"] - nmos.vgs_at_density(cascode["l"], i2 / cascode["w"], config.design["design_vds"])
     i2 *= 1 + lambda_n * (drains - im_vgs)
 
-    capacitance = config.tiles * passives.tile_farad + (config.ramp_load_ff + config.comparator_load_ff) * 1e-15
+    capacitance = config.tiles * passives.tile_farad + config.ramp_loads_ff * 1e-15
     rise = capacitance * op.swing / i1
     fall = capacitance * op.swing / i2
 

@@ -96,10 +96,32 @@ def test_dump_level_just_above_the_cascode_gate_loads():
     assert config.design["level_v"] > config.design["cascode_gate_v"]
 
 
+def set_wiring(value):
+    def change(values):
+        values["load"]["wiring_ff"] = value
+    return change
+
+
+@pytest.mark.parametrize("value", [0, 0.001, 28])
+def test_wiring_of_zero_or_more_is_read(value):
+    assert load_with(set_wiring(value)).wiring_load_ff == value
+
+
+@pytest.mark.parametrize("value", [-0.001, -28])
+def test_negative_wiring_fails(value):
+    with pytest.raises(ConfigError, match="load.wiring_ff must be at least 0"):
+        load_with(set_wiring(value))
+
+
+def test_wiring_counts_among_the_ramp_loads():
+    config = load_with(set_wiring(28))
+    assert config.ramp_loads_ff == config.ramp_load_ff + config.comparator_load_ff + 28
+
+
 # MISSING, GARBLED AND UNKNOWN
 @pytest.mark.parametrize("section, key", [("thresholds", "vh"), ("timing", "discharge_us"), ("capacitor", "tiles"),
                                           ("budget", "mirror_sigma_pct"), ("design", "mirror_gm_id"),
-                                          ("design", "cascode_gate_v")])
+                                          ("design", "cascode_gate_v"), ("load", "wiring_ff")])
 def test_missing_key_is_named(section, key):
     def change(values):
         del values[section][key]
@@ -110,6 +132,11 @@ def test_missing_key_is_named(section, key):
 def test_text_where_a_number_belongs_fails():
     with pytest.raises(ConfigError, match="thresholds.vh must be a number"):
         load_with(lambda values: values["thresholds"].update(vh="1.72"))
+
+
+def test_text_for_the_wiring_fails():
+    with pytest.raises(ConfigError, match="load.wiring_ff must be a number"):
+        load_with(set_wiring("28f"))
 
 
 def test_unknown_kit_fails_with_its_name():

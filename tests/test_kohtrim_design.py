@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -34,6 +35,38 @@ def test_mirror_stages_of_pwm800k(config):
     op = design.operating_point(config)
     mirrors = design.mirrors(op, config)
     assert mirrors["nmos"][2] == [(pytest.approx(4e-6), pytest.approx(2e-6)), (pytest.approx(4e-6), pytest.approx(23e-6))]
+
+
+# TILES AND THE RAMP LOADS
+def config_with_loads(ramp, comparator, wiring, total_pf=2.0, tiles=25):
+    values = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())
+    values["load"].update(ramp_ff=ramp, comparator_ff=comparator, wiring_ff=wiring)
+    values["capacitor"].update(total_pf=total_pf, tiles=tiles)
+    return config_file.Config(values, "case.toml")
+
+
+def tile_ff(config):
+    groups = {group.key: group for group in design.groups(config, design.operating_point(config))}
+    return groups["cap_array.tile"].capacitance * 1e15
+
+
+def test_tile_by_hand():
+    # (2000 - 50 - 150 - 28) fF over 25 tiles
+    assert tile_ff(config_with_loads(50, 150, 28)) == pytest.approx(70.88)
+
+
+def test_tile_without_wiring_keeps_the_other_loads():
+    assert tile_ff(config_with_loads(50, 150, 0)) == pytest.approx(72.0)
+
+
+def test_wiring_just_inside_the_total_leaves_a_tile():
+    assert tile_ff(config_with_loads(50, 150, 1799.5)) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("wiring", [1800, 1800.5])
+def test_wiring_that_takes_the_rest_fails(wiring):
+    with pytest.raises(DesignError, match=f"with {wiring:g} fF of wiring, leave no capacitance for the tiles"):
+        tile_ff(config_with_loads(50, 150, wiring))
 
 
 # MIRROR LENGTH AND STACK

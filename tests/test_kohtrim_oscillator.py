@@ -1,6 +1,9 @@
+import tomllib
+
 import pytest
 
-from kohtrim import oscillator
+from conftest import ROOT
+from kohtrim import config as config_file, oscillator
 from kohtrim.oscillator import MeasureError, Waveform
 
 VH, VL = 1.72, 0.57
@@ -111,3 +114,18 @@ def test_average_past_the_waveform_fails():
 @pytest.mark.parametrize("rising, expected", [(True, [0.5]), (False, [1.5])])
 def test_crossings_by_direction(rising, expected):
     assert oscillator.crossings([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, rising) == pytest.approx(expected)
+
+
+# DECK
+def deck_with_wiring(wiring):
+    values = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())
+    values["load"]["wiring_ff"] = wiring
+    config = config_file.Config(values, "case.toml")
+    return oscillator.deck(config, [], ["cells.spice"], "pwm800k_osc", {"i1": ["@n.xosc.xcore.xsw1.nsg13_hv_pmos[ids]"]})
+
+
+@pytest.mark.parametrize("wiring, line", [(31.5, "CWIRE RAMP 0 31.5f"), (0, "CWIRE RAMP 0 0f")])
+def test_deck_holds_the_configured_wiring_on_ramp(wiring, line):
+    lines = deck_with_wiring(wiring).splitlines()
+    assert [text for text in lines if text.startswith("CWIRE")] == [line]
+    assert "CRAMP RAMP 0 50f" in lines
