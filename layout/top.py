@@ -20,19 +20,22 @@ MASTER_ROW = (None, "XMM1", "XMM2", "XMM3", "XMM4", None)
 MASTER_TRACKS = ("PB", "IM")
 
 # RULES IN UM
-VIA = 0.19
-VIA_END = 0.05
+# Each via: its size, and how far the metal below and the metal above must enclose it.
+VIA_RULES = {"Via1": (0.19, 0.05, 0.05), "Via2": (0.19, 0.05, 0.05), "Via3": (0.19, 0.05, 0.05),
+             "Via4": (0.19, 0.05, 0.05), "TopVia1": (0.42, 0.1, 0.42), "TopVia2": (0.9, 0.5, 0.5)}
 VIA_SPACE = 0.22
+# Least half size of a pad: Mn.d area on a square between two vias, TM1.a and TM2.a widths.
 PAD = 0.39
+LEAST_HALF = {"Metal2": PAD / 2, "Metal3": PAD / 2, "Metal4": PAD / 2, "TopMetal1": 0.82, "TopMetal2": 1.0}
+# From a Via1 centre to the end of the Metal1 under it.
+VIA_REACH = 0.145
 WIRE = 0.3
+WIDE_WIRE = 2.0
 # Metal2 to Metal5 keep the 0.24 um that Mn.e asks beside lines wider than 0.39 um.
-SPACE = {"Metal1": 0.18, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
-TOP_VIA = 0.42
-TOP_VIA_METAL5 = 0.1
-TOP_VIA_TOP = 0.42
-TOP_WIDTH = 1.64
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+SPACE = {"Metal1": 0.18, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64,
+         "TopMetal2": 2.0}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 # SPACING IN UM
 EDGE = 5.0
@@ -180,28 +183,29 @@ class Top:
                 self.stack(net, *corner, low, high)
 
     def stack(self, net, x, y, low, high, low_pad=True, high_pad=True):
-        """Vias from metal low up to metal high; square pads on the metals between, and small ones at the ends."""
+        """Vias from metal low up to metal high, with a square pad on each metal that encloses its vias.
+
+        A pad at either end may be left out where the caller's own shape takes the via."""
         first, last = METALS.index(low), METALS.index(high)
         for index in range(first, last):
-            via = VIAS[index]
-            if via == "TopVia1":
-                self.box(net, via, draw.around(x, y, TOP_VIA / 2, TOP_VIA / 2))
-            else:
-                self.box(net, via, draw.around(x, y, VIA / 2, VIA / 2))
+            size = VIA_RULES[VIAS[index]][0]
+            self.box(net, VIAS[index], draw.around(x, y, size / 2, size / 2))
         for index in range(first, last + 1):
             metal = METALS[index]
-            if metal == "TopMetal1":
-                half = TOP_VIA / 2 + TOP_VIA_TOP
-            elif metal == "Metal5" and index < last and METALS[index + 1] == "TopMetal1":
-                half = TOP_VIA / 2 + TOP_VIA_METAL5
-            elif first < index < last:
-                half = PAD / 2
-            elif (index == first and not low_pad) or (index == last and not high_pad):
+            if (index == first and not low_pad) or (index == last and not high_pad):
                 continue
-            elif metal == "Metal1":
-                half = VIA / 2 + VIA_END
-            else:
-                half = WIRE / 2
+            halves = [LEAST_HALF.get(metal, 0) if first < index < last else WIRE / 2]
+            if metal.startswith("TopMetal"):
+                halves.append(LEAST_HALF[metal])
+            if index > first:
+                size, _, above = VIA_RULES[VIAS[index - 1]]
+                halves.append(size / 2 + above)
+            if index < last:
+                size, below, _ = VIA_RULES[VIAS[index]]
+                halves.append(size / 2 + below)
+            if metal == "Metal1":
+                halves = [VIA_RULES["Via1"][0] / 2 + VIA_RULES["Via1"][1]]
+            half = max(halves)
             self.box(net, metal, draw.around(x, y, half, half))
 
     def label(self, net, metal, box):
@@ -218,10 +222,10 @@ class Top:
         half = (pin[3] - pin[1]) / 2 if side in ("left", "right") else (pin[2] - pin[0]) / 2
         if side == "left":
             x = draw.snap(drawn.box[0] - reach)
-            self.box(net, "Metal1", draw.rect(x - VIA / 2 - VIA_END, y - half, pin[0] + draw.GRID, y + half))
+            self.box(net, "Metal1", draw.rect(x - VIA_REACH, y - half, pin[0] + draw.GRID, y + half))
         elif side == "right":
             x = draw.snap(drawn.box[2] + reach)
-            self.box(net, "Metal1", draw.rect(pin[2] - draw.GRID, y - half, x + VIA / 2 + VIA_END, y + half))
+            self.box(net, "Metal1", draw.rect(pin[2] - draw.GRID, y - half, x + VIA_REACH, y + half))
         else:
             raise SystemExit(f"{drawn.name}: {port} leaves by the {side}, which the top does not route")
         self.stack(net, x, y, "Metal1", high, low_pad=False, high_pad=False)
@@ -238,7 +242,7 @@ class Top:
             shape = draw.rect(max(shape[0], span[0]), shape[1], min(shape[2], span[1]), shape[3])
         self.allowed[net].append(drawn.bar(port))
         along_x = shape[2] - shape[0] >= shape[3] - shape[1]
-        inset = VIA / 2 + VIA_END + draw.GRID
+        inset = VIA_REACH + draw.GRID
         if along_x:
             low, high_end = shape[0] + inset, shape[2] - inset
             fixed = draw.snap((shape[1] + shape[3]) / 2)
@@ -418,7 +422,8 @@ def main():
     ramp_y = draw.centre(core.pin("RAMP")[1])[1]
     capacitor.at(draw.snap(core.box[2] + CAP_GAP), 0)
     plate_top = tile_top(capacitor)
-    capacitor.at(capacitor.box[0], draw.snap(ramp_y - TOP_VIA / 2 - TOP_VIA_METAL5 - PLATE_CLEAR - plate_top))
+    top_via, under_top, over_top = VIA_RULES["TopVia1"]
+    capacitor.at(capacitor.box[0], draw.snap(ramp_y - top_via / 2 - under_top - PLATE_CLEAR - plate_top))
     column = draw.snap(capacitor.box[2] + TRUNK_GAP)
     low.at(column, row_bottom)
     high.at(column, draw.snap(low.box[3] + COMPARATOR_GAP))
@@ -457,7 +462,7 @@ def main():
     stub = capacitor.pin("RAMP")[1]
     stub_x = draw.centre(stub)[0]
     top.stack("RAMP", stub_x, ramp_start[1], "Metal3", "TopMetal1")
-    top.box("RAMP", "TopMetal1", draw.rect(stub[0], stub[1], stub[2], ramp_start[1] + TOP_VIA / 2 + TOP_VIA_TOP))
+    top.box("RAMP", "TopMetal1", draw.rect(stub[0], stub[1], stub[2], ramp_start[1] + top_via / 2 + over_top))
     top.allowed["RAMP"] += capacitor.shapes("TopMetal1")
     top.allowed["VSS"] += capacitor.shapes("Metal5")
     ramp_label = draw.rect(core.box[2] + lane[1], ramp_start[1] - WIRE / 2, core.box[2] + lane[1] + 1.0,
@@ -542,8 +547,20 @@ def main():
                                        vss_high[3]))
     top.box("VSS", "Metal5", draw.rect(latch_drop - SUPPLY_WIDTH / 2, vss_row[1], latch_drop + SUPPLY_WIDTH / 2,
                                        vss_latch[3]))
+
+    # QUIET GROUND
+    # The tiles' bottom plates return on TopMetal2 to the VSS port alone. On the shared Metal5 the latch's
+    # edges lifted them by 9 mV, and RAMP with them.
     cap_ground = capacitor.pin("VSS")[1]
-    top.box("VSS", "Metal5", draw.rect(cap_ground[0], vss_row[1], cap_ground[2], cap_ground[3]))
+    plates = min(box[1] for box in capacitor.shapes("TopMetal1"))
+    tap_x = draw.centre(cap_ground)[0]
+    tap_y = draw.snap(plates - SPACE["TopMetal1"] - LEAST_HALF["TopMetal2"] - MARGIN)
+    port = draw.centre(draw.rect(spine_vss, vss_bottom[1], spine_vss + SUPPLY_WIDTH, vss_bottom[3]))
+    top.box("VSS", "Metal5", draw.rect(cap_ground[0], tap_y - PAD, cap_ground[2], cap_ground[3]))
+    top.stack("VSS", tap_x, tap_y, "Metal5", "TopMetal2", low_pad=False)
+    top.stack("VSS", *port, "Metal5", "TopMetal2", low_pad=False)
+    top.wire("VSS", "TopMetal2", (tap_x, tap_y), (tap_x, port[1]), WIDE_WIRE)
+    top.wire("VSS", "TopMetal2", (tap_x, port[1]), port, WIDE_WIRE)
     vdd_row = draw.union(strap["ramp_core", "VDD"], strap["comp_high", "VDD"], strap["rs_latch", "VDD"])
     top.box("VDD", "Metal5", draw.rect(vdd_row[0], vdd_row[1], spine_vdd + SUPPLY_WIDTH, vdd_row[3]))
     vdd_low = strap["comp_low", "VDD"]
