@@ -20,8 +20,10 @@ CCLK CLK 0 100f
 VHOLD HOLD 0 {vl-0.02}
 SHOLD RAMP HOLD RST 0 hold
 
-* Trapezoidal steps stalled where the latch switches (timestep too small).
-.options method=gear reltol=1e-4
+* Trapezoidal steps stalled where the latch switches (timestep too small). On the extracted top the operating
+* point at sf ended in NaN after gmin and source stepping; 1e12 Ohm from every node to ground lets gmin
+* stepping finish, and moves RAMP by about 2 pA.
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran 0.5n 3.4u 0 0.5n
 
 .control

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -52,7 +53,10 @@ def cap_models(tmp_path):
 def test_bench_gives_the_hand_value_of_the_tiles(tmp_path, cap_models):
     figures = run_deck(BENCH, [cap_models, NETLIST], tmp_path / "run")
     hand = hand_capacitance_pf(NETLIST)
-    assert hand == pytest.approx(1.80, abs=0.005)
+    config = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())
+    loads = config["load"]
+    budget = config["capacitor"]["total_pf"] - (loads["ramp_ff"] + loads["comparator_ff"] + loads["wiring_ff"]) / 1000
+    assert hand == pytest.approx(budget, abs=0.005)
     assert figures["cap_pf"] == pytest.approx(hand, rel=0.02)
 
 
@@ -185,7 +189,7 @@ def swap_plates(lines):
 
 
 def widen_tile(lines):
-    return [line.replace("w=6.875u l=6.875u", "w=7u l=7u") if line.startswith("XC3 ") else line for line in lines]
+    return [re.sub(r"w=\S+ l=\S+", "w=7.5u l=7.5u", line) if line.startswith("XC3 ") else line for line in lines]
 
 
 def repeat_name(lines):
