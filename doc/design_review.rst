@@ -16,7 +16,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - Seven corners of four benches that each trim again come to about 200 extracted transients, which is more simulation than CI has on two cores.
      - serious
      - One osc bench trims once for each corner and reuses the code, the code is predicted from a period model, the SciPy settle stays out of CI, and every stage has a time budget.
-     - ``.ci/run`` prints the wall time of each stage (the sizes check among them) and the ngspice run count now, and the sizing tool prints the runs and wall time of each step. The osc bench and the 20 s timing of one extracted transient come with the top cell (stage 3).
+     - ``.ci/run`` prints the wall time of each stage (the sizes check among them) and the ngspice run count now, and the sizing tool prints the runs and wall time of each step. One osc transient of 3.4 us on the extracted top took 89 s on one core (26 s a simulated microsecond), over the 20 s asked for a 4 us run; it is timed in doc/design.md (Top cell, Cost), and the run count of the later trimmed benches is to be cut first.
    * - R2
      - An optimiser stop in CI can round widths to other grid points on another machine, so CI would sign off netlists that differ from the committed ones.
      - serious
@@ -51,7 +51,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - The supply table counted I2, whose charge is the charge that I1 delivered, and named the wrong worst corner, and the drift at 125 C was underestimated.
      - moderate
      - Both tables were corrected in the plan, and the margins still hold.
-     - The comparator supply rows now (each averaged over one ramp cycle). The supply and drift figures of the osc bench at every corner come with stage 5.
+     - The comparator supply rows now (each averaged over one ramp cycle). The supply_current row of the osc bench on the extracted top at every corner (47.2 to 58.8 uA at the nominal code). The drift runs come with the trim (``open:stretch:temp_drift``).
 
 Second review
 -------------
@@ -103,7 +103,7 @@ Four findings of the review of the change that budgets mismatch outside the DAC 
      - comp_low alone took 3.4 ns at ss_wcs on the schematic, and extraction added about 1.2 ns to the first cell, which uses the whole 4 ns of comparator, latch, driver and switch. At ss the ramp would then reach its 1.242 V limit once the rest of the loop takes 1.7 ns.
      - moderate
      - The boost tail is raised until the extracted loop delay meets 4 ns without a designed offset, within the 6 uA supply row. With 38 uA of boost the extracted delay is 3.18 ns at ss_wcs, and the spread over the corners 0.47 ns.
-     - The rows ``comp_low_delay`` and ``comp_low_supply`` and the goal ``comp_low_delay_spread`` at seven corners on the extracted netlist (``benches/comp_low.sp``, with DIS fed back from rs_latch). The ramp amplitude of the whole loop comes with the osc bench (``pwm800k:spec:ramp_pp*``).
+     - The rows ``comp_low_delay`` and ``comp_low_supply`` and the goal ``comp_low_delay_spread`` at seven corners on the extracted netlist (``benches/comp_low.sp``, with DIS fed back from rs_latch). The ramp_pp row of the osc bench on the extracted top holds the amplitude of the whole loop at every corner (1.213 to 1.235 V at the nominal code).
    * - D4
      - The study trims 40 samples, which include a die beyond +3 sigma only about 5% of the time, so the expected worst sample (about 2.2 sigma) passes even where the range is short, and both of its corners were at the low-code end.
      - moderate
@@ -138,7 +138,7 @@ Four findings of the review of the change that followed the first whole oscillat
      - The cascode gave a 16 mV step on the schematic, and a cascode in the sink bank puts the 97.5 fF route on the switch node, where each fF dumped near VDD adds about 0.54 mV. The headroom table counted two devices at the trough.
      - serious
      - The cascode sits beside the I2 switch so the long route stays on NS, the switch node NX is dumped to a level under the peak, and sink, cascode and switch share the trough at the current of code 31.
-     - The ramp_core_step rows on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``): the step on RAMP, the NX level, the sink margin and the IM ripple at the master currents of code 0 and code 31, and the headroom at 0.524 V with the current of code 31. ``tests/test_ramp_core_step.py`` plants the 97.5 fF on an NX dumped at VDD, which fails the step row, and on an NX dumped at the level, which does not. The ramp_pp row of the osc bench holds the whole loop (on the schematic top until the top cell is drawn).
+     - The ramp_core_step rows on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``): the step on RAMP, the NX level, the sink margin and the IM ripple at the master currents of code 0 and code 31, and the headroom at 0.524 V with the current of code 31. ``tests/test_ramp_core_step.py`` plants the 97.5 fF on an NX dumped at VDD, which fails the step row, and on an NX dumped at the level, which does not. The ramp_pp row of the osc bench holds the whole loop on the extracted top at every corner, with 0.15 to 0.36 mV of step when DIS rises (doc/design.md, Top cell).
    * - E4
      - The 1.66 V dump level was shown only with an ideal level, and the 0.305/0.5 um PMOS dump with its well on VDD passes about 5 to 10 uA from 1.66 V against about 29 uA of I2.
      - serious

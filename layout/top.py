@@ -593,7 +593,8 @@ def main():
                                           ring.outer[3] + draw.WELL_OVER_NTAP + draw.OXIDE_OVER_POLY))
     top.check()
     path = top.cell.write(options.output)
-    print(f"wrote {path}: {right} x {upper} um, {right * upper:.0f} um2")
+    (x0, y0), (x1, y1) = top.cell.top.bounding_box()
+    print(f"wrote {path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 kohtrim sizes, draws and signs off the trimmed ramp oscillator that clocks the PWM loop of a boost converter on IHP SG13G2. The oscillator is built from the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), rppd and cap_cmim. A PMOS source charges the ramp capacitor to VH, an NMOS sink discharges it to VL, two comparators drive a NOR RS latch with RST, and both currents mirror one master current set by a 5-bit trim DAC. The first configuration is pwm800k (800 kHz).
 
-The sizing tool (`python -m kohtrim`) turns a configuration into the sizes file and the netlists of every cell. The cells drawn so far are comp_high, comp_low, rs_latch, ramp_core, cap_array and vi_ref. The trim DAC is not built yet, and the top cell pwm800k_osc has a netlist but no layout. The design notes are in doc/design.md, the prediction table in doc/prediction.md and the design review table in doc/design_review.rst.
+The sizing tool (`python -m kohtrim`) turns a configuration into the sizes file and the netlists of every cell. The cells drawn so far are comp_high, comp_low, rs_latch, ramp_core, cap_array and vi_ref, and the top cell pwm800k_osc, which places them with a fixed master current in place of the trim DAC. The trim DAC is not built yet. The design notes are in doc/design.md, the prediction table in doc/prediction.md and the design review table in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
@@ -42,7 +42,9 @@ The osc bench runs the whole oscillator from RST and leaves its raw waveform in 
 
 which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR. After `make check` the picture of each corner lies in build/signoff/pwm800k/spec/osc/CORNER/osc.png.
 
-To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file.
+To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file. The tiles are sized for the RAMP wiring of the extracted top (load.wiring_ff in the configuration), which is read from the extracted netlist of a sign-off run with
+
+    python3 -m kohtrim.wiring build/signoff/pwm800k/netlists/pwm800k_osc.spice RAMP
 
 ## Runs on more than one machine
 
@@ -61,7 +63,7 @@ The build folder must then lie on a file system that every worker sees, and ever
 | kohtrim/ | the sizing tool |
 | configs/ | pwm800k.toml (targets and budgets) and pwm800k.sizes.toml (sizes written by the tool) |
 | netlist/pwm800k/ | cell netlists written by the tool, committed |
-| layout/ | device library script (KLayout), one gdstk script for each drawn cell, layer map reader |
+| layout/ | device library script (KLayout), one gdstk script for each drawn cell and for the top cell, layer map reader |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | doc/ | design notes, prediction table and design review table |

@@ -112,7 +112,7 @@ The `--check` run in CI makes 62 ngspice runs (steps 2, 3 and 7).
 
 ### Results of the settle
 
-The settle starts from the sizes of step 4 at a period of about 1.29 us, mostly because the real ramp is about 6% larger than VH - VL. It ended at 18.94 um for the reference resistor segments, 2.95 um for the I2 sink units and 28.67 um for the tail resistor segments. Before the cascode the sink units were 3.11 um: the dump held NS near VDD during the charge, and the sink then came into the discharge with its drain high and carried about 5% more than its width ratio. The tiles are 6.875 um square, sized for the 2 pF less the 50 fF outside load and 150 fF for the comparator inputs on RAMP (configs/pwm800k.toml, load).
+The settle starts from the sizes of step 4 at a period of about 1.29 us, mostly because the real ramp is about 6% larger than VH - VL. It ended at 18.94 um for the reference resistor segments, 2.95 um for the I2 sink units and 28.67 um for the tail resistor segments. Before the cascode the sink units were 3.11 um: the dump held NS near VDD during the charge, and the sink then came into the discharge with its drain high and carried about 5% more than its width ratio. The tiles are 6.75 um square, sized for the 2 pF less the 50 fF outside load, 150 fF for the comparator inputs on RAMP and the 64.7 fF of RAMP wiring that extraction gives in the drawn top (configs/pwm800k.toml, load). The tool's oscillator runs carry that wiring as one capacitor on RAMP. Before the top was drawn the tiles were 6.875 um, and the rerun of `make size` for the wiring changed only the tiles and the tail resistor segments (28.675 um, 5 nm longer).
 
 | figure at tt (schematic) | value | target |
 |---|---|---|
@@ -166,7 +166,7 @@ vi_ref forces VL across a bent rppd resistor (0.5 um wide, 11 segments of 18.94 
 
 pwm800k_osc places vi_ref, ramp_core, cap_array, both comparators and the latch. Until the trim DAC is built, the master current comes from four PMOS devices of 4.99/10 um on PB, the copy of the reference that the DAC gives at the nominal code, (47 + 14)/(47 + 31) of full scale. The ports TRIM4 to TRIM0 join the top cell with the DAC.
 
-cap_array is 25 cap_cmim tiles of 6.875 by 6.875 um, 72.0 fF each by the hand value (1.5 fF/um2 and 0.04 fF/um of edge), between RAMP and VSS.
+cap_array is 25 cap_cmim tiles of 6.75 by 6.75 um, 69.4 fF each by the hand value (1.5 fF/um2 and 0.04 fF/um of edge), between RAMP and VSS.
 
 ## Supply
 
@@ -178,7 +178,7 @@ The tool's oscillator transients use Gear integration with reltol 1e-4. With the
 
 ## Layout
 
-`klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV, pmosHV, rppd (with its bends) and cmim PCells for every size in the netlists that the tool writes to build/netlist/pwm800k, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices and writes build/gds/CELL.gds. rs_latch, ramp_core, cap_array and vi_ref are drawn by scripts of their own in layout/, and both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py. Sizes are read from those netlists, so a change of the sizes file needs no edit of the scripts. `make pwm800k` runs all of them.
+`klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV, pmosHV, rppd (with its bends) and cmim PCells for every size in the netlists that the tool writes to build/netlist/pwm800k, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices and writes build/gds/CELL.gds. rs_latch, ramp_core, cap_array and vi_ref are drawn by scripts of their own in layout/, both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py, and the top cell by layout/top.py from the six cell layouts (Top cell). Sizes are read from those netlists, so a change of the sizes file needs no edit of the scripts. `make pwm800k` runs all of them.
 
 - NMOS rows sit in ptap rings and PMOS rows in ntap rings, with the NWell tied to VDD. Signals run on Metal1 tracks in a channel between the rings and reach the devices on Metal2.
 - A ring may hold more than two rows. Only the row next to the channel connects to signal nets, and every row has a rail on its side away from the channel. The local nets of a ring (TAIL, and BT of the comp_low boost tail) run on tracks between its two inner rows, and the bias bars of several rows meet on one Metal2 riser.
@@ -186,7 +186,7 @@ The tool's oscillator transients use Gear integration with reltol 1e-4. With the
 - Every port is labelled on metal in the top cell.
 - The channel tracks are packed by a depth-first search with pruning. The earlier search over every order of the nets ran 7 minutes on the ten channel nets of the new comp_low without an answer.
 
-Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resistance extraction also served cap_array, which has no MOS, so no cell keeps "c". The areas and wiring capacitances below come from the sign-off run of `.ci/run` on the merge of the three new cells, and those of ramp_core from the sign-off run of `make check` on the merge of the redrawn ramp_core, which had 8838 um^2 and 654.0 fF before the cascode.
+Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resistance extraction also served cap_array, which has no MOS, so no cell keeps "c". The areas and wiring capacitances below come from the sign-off run of `.ci/run` on the merge of the three new cells, those of ramp_core from the sign-off run of `make check` on the merge of the redrawn ramp_core, which had 8838 um^2 and 654.0 fF before the cascode, and those of cap_array (1792 um^2 and 44.4 fF with the first tiles) and pwm800k_osc from the sign-off run of `make check` on the tiles sized for the wiring.
 
 | cell | area (um^2) | wiring (fF) | devices |
 |---|---|---|---|
@@ -194,8 +194,9 @@ Every drawn cell is extracted with R and C (`parasitics = "rc"`). Magic's resist
 | comp_low | 1466 | 91.6 | 26 and dummies |
 | rs_latch | 660 | 63.4 | 20 |
 | ramp_core | 10028 | 747.0 | 78 and dummies |
-| cap_array | 1792 | 44.4 | 25 cmim tiles |
+| cap_array | 1739 | 44.2 | 25 cmim tiles |
 | vi_ref | 4499 | 230.0 | 9 MOS and dummies, 2 rppd |
+| pwm800k_osc | 35822 | 1468.5 | the six cells, 4 MOS and 2 dummies |
 
 The comparators are two to three times the area of the first ones (747 and 524 um^2), from the offset budget: the comp_low pair alone is 4 x 26/0.75 um, and comp_high has 19 bias-sized units in one row. The first layout of the resized comp_high, with 10 um long tail units in five rows, had 106 fF of wiring and gave 26.1 ns at ss_wcs; shorter units (0.37/2 um at gm/ID 10) in one row took it to 23.5 ns before the output stage was changed.
 
@@ -273,13 +274,13 @@ The extracted NX carries 4.2 fF of wiring, against about 18 fF that the plan's r
 
 cap_array is drawn by layout/cap_array.py as a 5 by 5 array of the kit's cmim PCell, one placement for each tile of the netlist. The MIM plates are 1.2 um apart, twice Mim.b. At that pitch the Metal5 bottom plates of the PCells meet, and one Metal5 sheet under the whole array carries VSS. The TopMetal1 top plates are 1.775 um apart, above TM1.b (1.64 um), and every plate is strapped to each of its neighbours by TopMetal1 2 um wide. A tile at the edge differs from an inner one only in its number of straps. The array is one capacitor with nothing to match inside it, so it has no ring of dummy tiles.
 
-The bench (benches/cap_array.sp) charges RAMP from an ideal 2 uA source and takes the capacitance as I x dt/dV between VL and VH. The hand value is 25 x (1.5 fF/um^2 x 6.875^2 um^2 + 0.04 fF/um x 27.5 um) = 1.800 pF. The row allows the 10% of the cap_cmim corners either way, and 45 fF (2.5%) of wiring above, so 1.62 to 2.025 pF. On the schematic at tt the bench reads 1.800 pF, and a unit test holds it within 2% of the hand value.
+The bench (benches/cap_array.sp) charges RAMP from an ideal 2 uA source and takes the capacitance as I x dt/dV between VL and VH. The hand value is 25 x (1.5 fF/um^2 x 6.75^2 um^2 + 0.04 fF/um x 27 um) = 1.736 pF. The row allows the 10% of the cap_cmim corners either way, and 45 fF (2.6%) of wiring above, so 1.562 to 1.954 pF. With the 6.875 um tiles of the first layout the same rule gave 1.62 to 2.025 pF. A unit test holds the schematic bench at tt within 2% of the hand value, and the hand value within 5 fF of the 2 pF less the RAMP loads and wiring of the configuration.
 
 | figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
 |---|---|---|---|---|---|---|---|---|
-| capacitance (pF) | 1.828 | 2.005 | 1.651 | 1.651 | 2.005 | 1.828 | 1.828 | 1.62 to 2.025 |
+| capacitance (pF) | 1.764 | 1.935 | 1.593 | 1.593 | 1.935 | 1.764 | 1.764 | 1.562 to 1.954 |
 
-These are extracted values from the sign-off run of `.ci/run` on the merge of the three new cells. Extraction adds 28 fF on RAMP at tt (21.7 fF to VSS and 6.6 fF to the substrate), 1.6% of the tiles. The configuration counts no wiring on RAMP, so this 1.6% is not budgeted yet. The kit scales only the area term with the cap corner, so the extracted corners lie 0.2% inside the 10% of the hand value.
+These are extracted values from the sign-off run of `make check` on the tiles sized for the wiring. Extraction adds about 28 fF on RAMP at tt (21.7 fF to VSS and 6.6 fF to the substrate on the first tiles), 1.6% of the tiles. `python3 -m kohtrim.wiring`, which sums the extracted capacitors with one end on a net, reads 28.2 fF on RAMP in the extracted cap_array of that first sign-off run, against the 28.3 fF that the bench gives as extracted less schematic. The wiring is now budgeted with the rest of the RAMP wiring of the top (Top cell). The kit scales only the area term with the cap corner, so the extracted corners lie 0.2% inside the 10% of the hand value.
 
 The planted fault cmim_spacing_cut moves the second tile 0.7 um toward the first, which leaves 0.5 um between the two MIM plates. LVS still matches, and DRC fails on Mim.b, as the faults check of the sign-off run shows.
 
@@ -374,9 +375,9 @@ The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on R
 | step_mv | largest rise of RAMP within 5 ns after DIS crosses VDD/2 upward |
 | first_cycle_us | RST falling to the trough of the first discharge whose peak lies within VH to VL + 1.242 V and whose trough lies within VH - 1.242 V to VL |
 
-The 1.242 V is read from the ramp_pp row of the limits. Until the top cell is laid out, signoff holds ramp_pp, discharge_time and supply_current on its schematic, which takes the schematic of every cell. At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
+The 1.242 V is read from the ramp_pp row of the limits. Before the top cell was laid out, signoff held ramp_pp, discharge_time and supply_current on its schematic, which takes the schematic of every cell. They are now held on the extracted top (Top cell). At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
 
-Schematic at the seven corners (3.3 V, 27 C, nominal code), from the sign-off run of `make check` on the merge of the redrawn ramp_core:
+Schematic at the seven corners (3.3 V, 27 C, nominal code), from the sign-off run of `make check` on the merge of the redrawn ramp_core, with the 6.875 um tiles:
 
 | figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
 |---|---|---|---|---|---|---|---|---|
@@ -420,3 +421,78 @@ The ramp stays within 1.226 V at the three corners, with 3 mV to spare at ff_bcs
 At ss_wcs and ss_bcs the operating point converges only through ngspice's transient fallback, which signoff notes; the sizing tool's prediction run at ss_wcs does the same. RAMP starts at the held 0.55 V with DIS and CLK low in both.
 
 One osc transient of 3.4 us at tt, with one ngspice thread pinned to one core (`taskset`) beside one other pinned run, took 23 s on the schematic (6.8 s for each simulated microsecond; 13.9 to 14.6 s before the cascode) and 76 s on the extracted cells under the schematic top (22 s for each simulated microsecond). Three extracted runs at once on the 8 cores without pinning took 59 to 63 s each.
+
+## Top cell
+
+pwm800k_osc is drawn by layout/top.py from the layouts of the six cells, placed whole, and the master row and every wire between the cells are drawn in the top itself. The script reads the port order of each cell from its netlist, so each wire carries the net name of the top's netlist, and it refuses a netlist that places other cells or holds other master devices. LVS flattens the top and takes only the top's own labels, so every port is labelled once in the top and no cell is a black box.
+
+### Floorplan
+
+The upper row holds the loop from left to right. The tiles lie between ramp_core and the comparators, so that one short run from ramp_core's RAMP output crosses the tiles' top plate, which is RAMP itself, and ends at the comparator inputs. The comparators face left with their inputs, and the latch sits to their right with S and R a few micrometres from the comparator outputs. CHGB and DIS run back to ramp_core's left side above the upper row, and DIS also runs to comp_low's boost input below it.
+
+| cell | lower left corner (um) | size (um) | turned |
+|---|---|---|---|
+| vi_ref | 5.0, 0 | 124.2 x 36.2 | flipped left to right |
+| ramp_core | 5.0, 49.3 | 158.1 x 63.4 | no |
+| cap_array | 167.1, 57.0 | 39.8 x 43.8 | no |
+| comp_low | 211.9, 49.3 | 43.3 x 33.9 | no |
+| comp_high | 211.9, 87.2 | 59.0 x 25.5 | no |
+| rs_latch | 274.9, 90.4 | 29.6 x 22.3 | no |
+
+vi_ref is flipped so that its PB diodes lie at the left, under ramp_core's IM input. The master row sits on top of vi_ref's PMOS ring: XMM1 to XMM4 between two shorted dummies in one ntap ring, turned as the PB diodes are (a half turn, once vi_ref is flipped), with PB and IM on a channel between the two rings. IM rises on Metal4 beside ramp_core to its input, 2.5 um from the ring. The lower row right of vi_ref, x from 132 to 304 um and y up to 46 um (about 7900 um^2), is kept for the trim DAC, which takes the place of the master row. Only VL on Metal3, a VDD strap on Metal5 and the tiles' ground on TopMetal2 cross it.
+
+The bounding box is 309.8 by 115.6 um, 35822 um^2 in the sign-off run of `make check` on the tiles sized for the wiring, against the 40000 um^2 of the area row. That is without the DAC, whose 6000 um^2 of the plan fit in the kept area.
+
+### Wiring
+
+The cells bring their ports out on Metal1 tracks at the cell side. The top runs each track out of the cell and takes it up a via stack to Metal3, which runs horizontally, or Metal4, which runs vertically. Stacks of neighbouring tracks (0.48 um pitch) stand 0.65 um apart along the track, so that their 0.39 um pads keep the Metal2 and Metal3 spacing. The bias inputs of the comparators (IBN, IBP) and vi_ref's PB are gate bars inside the cells, and their stacks land where no Metal2 of the cell comes within 0.25 um. Before it writes the GDS, the script checks the spacing of its own shapes between nets and against every metal of the cells, and fails with the places.
+
+Every ring bar that carries a cell's VDD or VSS label gets a via stack to Metal5 about every 12 um, away from the signal risers, under a Metal5 strap. The straps form VSS along the bottom and under the upper row and VDD along the top and over vi_ref and the master row, joined by a VSS spine at the left and a VDD spine at the right, where the ports are labelled.
+
+The tiles' bottom plates return on a TopMetal2 line of their own to the VSS port. In the first layout they hung on the VSS strap of the upper row, which also carries the latch's current. In an osc transient at tt with the plates probed (outside CI) they rose by 9.4 mV when the latch switched, at the peak and again at the trough, and RAMP rose with them: the peak reached 1.752 V and the ramp 1.232 V at tt, 1.2418 V at ss_bcs. With the separate return the peak at tt fell to 1.743 V, the 1.742 V of the extracted cells under the schematic top. Both runs were on the tiles before the resize for the wiring.
+
+The wiring capacitance of the long nets, as `python3 -m kohtrim.wiring` reads it in the extracted top of the sign-off run:
+
+| net | top (fF) | inside the cells (fF) |
+|---|---|---|
+| RAMP | 64.9 | 56.5 (cap_array 28.4, comp_low 13.7, comp_high 8.7, ramp_core 5.7) |
+| IM | 418.4 | 400.8 (ramp_core) |
+| DIS | 125.2 | 51.6 |
+| CHGB | 95.4 | 41.2 |
+| PB | 84.0 | 48.3 (vi_ref) |
+| IBP, IBN | 52.9, 28.3 | 43.5, 20.6 |
+| VL, VH | 41.5, 10.9 | 22.9, 9.4 |
+| S, R | 17.0, 8.6 | 7.6, 7.2 |
+
+RAMP carries 8.4 fF between the cells. The 64.7 fF read before the tiles were resized is the configuration's load.wiring_ff, and `make size` sized the 6.75 um tiles for it. Extraction of the whole top gives 1468.5 fF of wiring, 216 fF more than the six cells alone.
+
+### Extracted top at the seven corners
+
+The osc bench at the nominal code, on the extracted top (`signoff sim signoff/pwm800k.toml osc -j 7`) and on the schematic of every cell (the same with `--schematic`), at commit b02f8b6, 3.3 V and 27 C. The schematic has no wiring, so with the tiles sized for it it runs about 3% fast.
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|---|---|
+| untrimmed period (us) | 1.2640 | 1.5086 | 1.0417 | 1.0508 | 1.4973 | 1.2647 | 1.2634 | |
+| schematic period (us) | 1.2103 | 1.4473 | 0.9954 | 1.0002 | 1.4411 | 1.2112 | 1.2095 | |
+| first interval against the last (%) | 0.032 | one interval | 0.038 | 0.036 | one interval | 0.032 | 0.032 | |
+| ramp peak, trough (V) | 1.743, 0.520 | 1.742, 0.522 | 1.745, 0.518 | 1.747, 0.512 | 1.740, 0.527 | 1.743, 0.519 | 1.743, 0.521 | |
+| ramp peak-to-peak (V) | 1.2230 | 1.2196 | 1.2273 | 1.2351 | 1.2133 | 1.2240 | 1.2221 | 1.058 to 1.242 |
+| schematic peak-to-peak (V) | 1.2115 | 1.2070 | 1.2168 | 1.2206 | 1.2038 | 1.2126 | 1.2102 | |
+| discharge time (us) | 0.1071 | 0.1266 | 0.0891 | 0.0902 | 0.1251 | 0.1070 | 0.1069 | 0.13 |
+| schematic discharge time (us) | 0.0973 | 0.1157 | 0.0802 | 0.0810 | 0.1150 | 0.0973 | 0.0969 | |
+| supply (uA) | 52.4 | 47.2 | 58.8 | 58.3 | 47.7 | 52.4 | 52.4 | 80 |
+| schematic supply (uA) | 51.9 | 46.8 | 58.2 | 57.7 | 47.2 | 51.9 | 51.9 | |
+| step on RAMP when DIS rises (mV) | 0.25 | 0.21 | 0.30 | 0.27 | 0.23 | 0.36 | 0.15 | |
+| first cycle (us) | 1.251 | 1.494 | 1.031 | 1.036 | 1.487 | 1.251 | 1.251 | 2 |
+
+ramp_pp, discharge_time and supply_current are met at every corner on the extracted top, so they leave signoff/pending. The ramp keeps 7 mV to its limit at ss_bcs, where the slow comp_low meets the steepest discharge and the trough falls 58 mV under VL, and 13 to 29 mV elsewhere. The discharge keeps 3.4 ns at ss_wcs at the nominal code, and the trim raises the current there. Against the schematic, the untrimmed period is 4.4% longer at tt: 3.2% from the RAMP wiring that the schematic lacks, and the rest from the longer loop delays of the extracted cells. The first interval after the release is 0.03 to 0.04% longer than the last on the extracted top, and 0.06 to 0.07% on the schematic.
+
+At sf the operating point of the extracted top ended in NaN after gmin stepping, source stepping and the transient fallback. The bench now sets rshunt to 1e12 Ohm, which lets gmin stepping finish; at the other six corners every figure above agrees with a run without it to the fourth digit.
+
+The planted fault ramp_input_open starts the RAMP trunk at the run from ramp_core instead of at comp_low, so comp_low's RAMP input is left on a stack of its own. LVS of the top fails on it in the faults check of the sign-off run, and `tests/test_top.py` checks that the patch removes only the lower end of the trunk.
+
+### Cost
+
+One osc transient of 3.4 us at tt on the extracted top, one ngspice thread on one otherwise idle core, took 89 s (26 s for each simulated microsecond, 38 MB). The extracted cells under the schematic top took 22 s a microsecond and the schematic 6.8 s. In the sign-off run the seven corners run at once on 8 cores in about 130 s.
+
+The plan's figure was 15 s a microsecond and its review asked 20 s for one extracted transient of 4 us. At 26 s the seven osc transients take 620 s of one core, and the plan's stage of osc, bracket, line and drift runs (7 corners of 2 x 3.4 + 4 x 2.2 us) would take about 24 minutes on 2 cores against its 18 minutes. That stage comes with the trim, and its run count is to be cut first.
