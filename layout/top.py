@@ -12,7 +12,6 @@ from netlist import NetlistError, read_subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ("vi_ref", "ramp_core", "cap_array", "comp_high", "comp_low", "rs_latch")
-SUPPLIES = ("VDD", "VSS")
 
 # THE MASTER ROW
 # The master copies and their dummies in one row over the PB diodes of vi_ref, turned as those diodes are.
