@@ -128,7 +128,7 @@ Four findings of the review of the change that followed the first whole oscillat
      - At 15 to 17 s of one core for each simulated microsecond, seven corners of six trim searches and runs, searches for the two fixed dies and a search for the I2 half-width fault came to 61 to 67 minutes of CI.
      - serious
      - The trim searches run outside CI and commit their codes, CI runs the committed code and its neighbour, the I2 fault is caught by the one osc transient at each corner, and the top with the DAC is timed on 2 cores before the trimmed benches are written.
-     - In part. The osc bench (``benches/osc.sp``) runs one transient of 3.4 us at each corner, and the closing note of each landing that adds a bench gives the 2-core ``.ci/run`` time. The trim, the bracket bench and the fault come with later stages (``open:kohtrim:trim``, ``open:fault:discharge_half_width``).
+     - In part. The osc bench (``benches/osc.sp``) runs one transient of 3.4 us at each corner on the extracted top, and the closing note of each landing that adds a bench gives the 2-core ``.ci/run`` time (17 min 54 s with the extracted top, doc/design.md, Top cell, Cost). The trim, the bracket bench and the fault come with later stages (``open:kohtrim:trim``, ``open:fault:discharge_half_width``).
    * - E2
      - With RST released at 0.2 us, a run to 3.0 or 3.2 us holds one period interval, not two, and the period row has 0.27% of margin after the trim.
      - serious

@@ -496,3 +496,15 @@ The planted fault ramp_input_open starts the RAMP trunk at the run from ramp_cor
 One osc transient of 3.4 us at tt on the extracted top, one ngspice thread on one otherwise idle core, took 89 s (26 s for each simulated microsecond, 38 MB). The extracted cells under the schematic top took 22 s a microsecond and the schematic 6.8 s. In the sign-off run the seven corners run at once on 8 cores in about 130 s.
 
 The plan's figure was 15 s a microsecond and its review asked 20 s for one extracted transient of 4 us. At 26 s the seven osc transients take 620 s of one core, and the plan's stage of osc, bracket, line and drift runs (7 corners of 2 x 3.4 + 4 x 2.2 us) would take about 24 minutes on 2 cores against its 18 minutes. That stage comes with the trim, and its run count is to be cut first.
+
+The whole `.ci/run` of a clean clone at commit 83b6a38, pinned to 2 cores (`taskset -c 0,1`), with an empty HOME, took 17 min 54 s, with 62 ngspice runs in the sizes check and 183 in the sign-off run:
+
+| stage | 2 cores | plan's budget |
+|---|---|---|
+| installs | 1 s | 2 min |
+| sizes check, netlists, layouts | 59 s (sizes check 42 s) | 3 min |
+| unit tests | 121 s | 3 min |
+| sign-off: DRC, LVS and extraction of seven cells | about 3 min, beside the benches | 6 min |
+| sign-off: cell benches and the osc bench at seven corners | 864 s for the spec check | 8 + 18 min |
+| sign-off: faults | 27 s | 10 min |
+| whole run | 1074 s | 55 min |
