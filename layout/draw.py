@@ -81,10 +81,10 @@ def spread(device_cell):
     return snap((strips[-1][0] + strips[-1][2]) / 2 - (strips[0][0] + strips[0][2]) / 2)
 
 
-def too_close(a, b):
-    """Two Metal2 boxes nearer than METAL2_SPACE in both x and y."""
-    return (max(a[0], b[0]) - min(a[2], b[2]) < METAL2_SPACE - 1e-6
-            and max(a[1], b[1]) - min(a[3], b[3]) < METAL2_SPACE - 1e-6)
+def too_close(a, b, space=METAL2_SPACE):
+    """Two boxes nearer than space in both x and y; by default Metal2 boxes."""
+    return (max(a[0], b[0]) - min(a[2], b[2]) < space - 1e-6
+            and max(a[1], b[1]) - min(a[3], b[3]) < space - 1e-6)
 
 
 def metal2_line(x, y0, y1):
@@ -419,15 +419,9 @@ def arguments(cell):
 
 
 
-def pin_labels(path, cell_name):
-    """Texts of the cell's own port labels: on a metal's text layer, over a pin box of that metal."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"layout {path} is missing")
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
-    if cell_name not in cells:
-        raise ValueError(f"{path} has no cell {cell_name}")
-    cell = cells[cell_name]
+def port_boxes(cell):
+    """(text, metal, pin box) of each of the cell's own port labels: on a metal's text layer, over a pin box of
+    that metal."""
     found = []
     for metal in METALS:
         (pin, pin_type), (text, text_type) = layers.metal_pin(metal)
@@ -437,6 +431,19 @@ def pin_labels(path, cell_name):
             if (label.layer, label.texttype) != (text, text_type):
                 continue
             x, y = label.origin
-            if any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in boxes):
-                found.append(label.text)
+            for (x0, y0), (x1, y1) in boxes:
+                if x0 <= x <= x1 and y0 <= y <= y1:
+                    found.append((label.text, metal, rect(x0, y0, x1, y1)))
+                    break
     return found
+
+
+def pin_labels(path, cell_name):
+    """Texts of the cell's own port labels."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"layout {path} is missing")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    if cell_name not in cells:
+        raise ValueError(f"{path} has no cell {cell_name}")
+    return [text for text, _, _ in port_boxes(cells[cell_name])]

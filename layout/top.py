@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 from collections import defaultdict
 from pathlib import Path
 
@@ -97,16 +98,9 @@ class Drawn:
 
     def pin(self, net):
         """(metal, pin box) of the cell's own port label."""
-        for metal in METALS:
-            (pin, pin_type), (text, text_type) = layers.metal_pin(metal)
-            for label in self.cell.labels:
-                if label.text != net or (label.layer, label.texttype) != (text, text_type):
-                    continue
-                for polygon in self.cell.polygons:
-                    (x0, y0), (x1, y1) = polygon.bounding_box()
-                    if (polygon.layer, polygon.datatype) == (pin, pin_type) and x0 <= label.origin[0] <= x1 \
-                            and y0 <= label.origin[1] <= y1:
-                        return metal, self.placed.to_cell(draw.rect(x0, y0, x1, y1))
+        for text, metal, box in draw.port_boxes(self.cell):
+            if text == net:
+                return metal, self.placed.to_cell(box)
         raise SystemExit(f"{self.name} has no port label {net}")
 
     def bar(self, net):
@@ -157,7 +151,7 @@ class Top:
 
     def add(self, drawn):
         self.placed.append(drawn)
-        self.cell.top.add(gdstk.Reference(drawn.cell, drawn.placed.origin, drawn.rotation * 3.141592653589793 / 180,
+        self.cell.top.add(gdstk.Reference(drawn.cell, drawn.placed.origin, math.radians(drawn.rotation),
                                           x_reflection=drawn.mirror))
 
     # SHAPES
@@ -230,11 +224,11 @@ class Top:
         self.stack(net, x, y, "Metal1", high, low_pad=False, high_pad=False)
         return x, y
 
-    def land(self, drawn, port, high="Metal3", spots=1, near_x=None, avoid_x=(), span=None, clear=None):
+    def land(self, drawn, port, high="Metal3", spots=1, near_x=None, avoid_x=(), span=None):
         """Via stacks on an inner Metal1 shape of a cell, where their Metal2 keeps clear of the cell's own.
 
         One stack lands nearest near_x, or in the middle; more are spread along the shape."""
-        clear = clear if clear is not None else SPACE["Metal2"] + draw.GRID
+        clear = SPACE["Metal2"] + draw.GRID
         net = drawn.nets[port]
         shape = drawn.bar(port)
         if span:
@@ -279,7 +273,7 @@ class Top:
 
     # CHECKS
     def check(self):
-        """Spacing between the top's own shapes of different nets, and from them to the cells' Metal1 and Metal2."""
+        """Spacing between the top's own shapes of different nets, and from them to every metal of the cells."""
         problems = []
         by_layer = defaultdict(list)
         for net, layer, box in self.shapes:
@@ -287,13 +281,13 @@ class Top:
         for layer, items in by_layer.items():
             space = SPACE.get(layer, VIA_SPACE)
             for (net_a, a), (net_b, b) in itertools.combinations(items, 2):
-                if net_a != net_b and near(a, b, space):
+                if net_a != net_b and draw.too_close(a, b, space):
                     problems.append(f"{layer}: {net_a} {a} and {net_b} {b}")
         for layer in METALS:
             others = [(drawn.name, box) for drawn in self.placed for box in drawn.shapes(layer)]
             for net, box in by_layer.get(layer, []):
                 for cell_name, other in others:
-                    if near(box, other, SPACE[layer]) and not any(inside(other, mine) for mine in self.allowed[net]):
+                    if draw.too_close(box, other, SPACE[layer]) and not any(inside(other, mine) for mine in self.allowed[net]):
                         problems.append(f"{layer}: {net} {box} and {cell_name}'s {other}")
         if problems:
             raise SystemExit("top: shapes too near\n  " + "\n  ".join(problems[:40]))
@@ -301,10 +295,6 @@ class Top:
 
 def overlap(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def near(a, b, space):
-    return max(a[0], b[0]) - min(a[2], b[2]) < space - 1e-6 and max(a[1], b[1]) - min(a[3], b[3]) < space - 1e-6
 
 
 def inside(inner, outer):
