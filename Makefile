@@ -1,4 +1,6 @@
 CONFIG ?= pwm800k
+# WORKERS caps the ngspice runs of the sizing tool and of signoff; empty takes every core of the affinity.
+WORKERS ?=
 DRAWN := comp_high comp_low rs_latch ramp_core cap_array vi_ref
 PYTHON ?= python3
 
@@ -6,6 +8,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZES := configs/$(CONFIG).toml configs/$(CONFIG).sizes.toml
+TOOL_WORKERS := $(if $(WORKERS),--workers $(WORKERS))
+SIGNOFF_CORES := $(if $(WORKERS),-j $(WORKERS))
 TOOL := $(wildcard kohtrim/*.py)
 BUILT := build/netlist/$(CONFIG)
 TOP := $(CONFIG)_osc
@@ -20,12 +24,12 @@ all: $(CONFIG)
 $(CONFIG): size-check layouts
 
 size-check:
-	@start=$$(date +%s); $(PYTHON) -m kohtrim size configs/$(CONFIG).toml --check; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m kohtrim size configs/$(CONFIG).toml --check $(TOOL_WORKERS); status=$$?; \
 	echo "stage sizes check: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The whole tool with the settle, outside CI: rewrites the sizes file, the netlists and doc/prediction.md.
+# The whole tool with the settle, outside CI: rewrites the sizes file, the netlists and doc/prediction/$(CONFIG).md.
 size:
-	$(PYTHON) -m kohtrim size configs/$(CONFIG).toml
+	$(PYTHON) -m kohtrim size configs/$(CONFIG).toml $(TOOL_WORKERS)
 
 netlists: $(BUILT)/.written
 
@@ -50,7 +54,7 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -rxX tests
 
 signoff: layouts
-	signoff run signoff/$(CONFIG).toml
+	signoff run signoff/$(CONFIG).toml $(SIGNOFF_CORES)
 
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \

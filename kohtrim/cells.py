@@ -222,7 +222,7 @@ def vi_ref(kit, sizes, reference_units):
     return net.text()
 
 
-def pwm800k_osc(kit, sizes, reference_units, cell="pwm800k_osc"):
+def top(kit, sizes, reference_units, cell):
     net = Netlist(kit, sizes, cell, "VDD VSS VH VL RST RAMP CLK",
                   "trimmed ramp oscillator at a fixed master current (nominal code)")
     net.section("reference and master current")

@@ -49,10 +49,23 @@ def main(argv=None):
         return 1
 
 
+def committed_sizes(config, required):
+    """The sizes file of the configuration; a new one has none until the first full sizing writes it."""
+    if config.sizes_path.is_file() or required:
+        if not config.sizes_path.is_file():
+            raise SizesError(f"sizes file {config.sizes_path} is missing; python -m kohtrim size "
+                             f"{tool.project_path(config.path)} (make size CONFIG={config.name}) sizes a new "
+                             f"configuration from step 4 and writes it")
+        return sizes_file.read(config.sizes_path)
+    print(f"{config.sizes_path} is not written yet: the settle starts from the sizes of step 4 and the logic "
+          f"sizes of {tool.project_path(tool.HELD)}")
+    return {}
+
+
 def write_netlists(options):
     config = config_file.load(options.config)
     op = design.operating_point(config)
-    committed = sizes_file.read(config.sizes_path)
+    committed = committed_sizes(config, required=True)
     folder = options.out or config.netlist_folder
     for path in tool.write_netlists(config, op, committed, folder):
         print(f"wrote {path}")
@@ -62,7 +75,7 @@ def write_netlists(options):
 def size(options):
     started = time.monotonic()
     config = config_file.load(options.config)
-    committed = sizes_file.read(config.sizes_path)
+    committed = committed_sizes(config, required=options.check)
     build = options.build / "kohtrim" / config.name
     with ProcessPoolExecutor(max_workers=max(1, options.workers)) as executor:
         steps = tool.Steps(build, config.kit.model_folder(), executor)
@@ -93,7 +106,7 @@ def size(options):
             netlists = options.build / "netlist" / config.name
         else:
             steps.begin("step 5: settle at tt")
-            final, _ = tool.settle_sizes(config, op, refined, committed, steps, build)
+            final, _ = tool.settle_sizes(config, op, refined, committed, tables, steps, build)
             steps.end()
             netlists = config.netlist_folder
 
@@ -114,7 +127,8 @@ def size(options):
     command = f"python -m kohtrim size {tool.project_path(config.path)}" + (" --check" if options.check else "")
     document = tool.prediction_document(config, report, command)
     # Paths of the configuration are taken from the project's root, where make runs the tool.
-    target = build / "prediction.md" if options.check else Path("doc/prediction.md")
+    target = build / "prediction.md" if options.check else config.prediction_path
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(document)
     print(f"wrote {target}")
 

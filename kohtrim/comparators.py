@@ -68,6 +68,20 @@ def resting_current(plan):
     return plan.bias + plan.standing
 
 
+def crossing_charge(plan, capacitance, slope_current, scale=1.0):
+    """Charge (C) that a comparator draws from the supply while RAMP crosses its threshold.
+
+    Over about 1/(gm/ID) of input, both sides of the pair carry current, so the load copy on one side
+    and the second mirror behind it carry up to copy_units times the tail each; RAMP moves through
+    that range at slope_current / capacitance.  The tail is the standing one with the boost on top,
+    both scaled with the bias.
+    """
+    if slope_current <= 0 or capacitance <= 0:
+        raise DesignError(f"{plan.cell}: a crossing needs a positive RAMP current and capacitance")
+    tail = (plan.standing + plan.boost) * scale
+    return 2 * plan.copy_units * tail * capacitance / (slope_current * plan.pair_gm_id)
+
+
 def plans(config):
     found = []
     for cell, input_kind, bias in (("comp_high", "nmos", config.comp_high_bias_ua), ("comp_low", "pmos", config.comp_low_bias_ua)):

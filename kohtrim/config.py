@@ -1,12 +1,18 @@
+import difflib
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import design
 from .kit import KitError, kit as find_kit
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+CORNER_KEYS = ("name", "process", "res", "cap")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
+BRANCHES = ("vi_ref_resistor", "vi_ref_amplifier", "trim_dac", "i1", "i2_steered", "comp_low", "comp_high", "latch", "level")
 
 
 class ConfigError(ValueError):
@@ -28,13 +34,21 @@ class Config:
     def __init__(self, data, path="config"):
         self.path = str(path)
         self.data = data
+        self.seen = set()
+        if not isinstance(data, dict):
+            raise ConfigError(f"{self.path}: not a table of settings")
         self.name = self.text("name")
+        if not NAME.fullmatch(self.name):
+            raise ConfigError(f"{self.path}: name {self.name!r} must be lower-case letters, digits and underscores, "
+                              f"starting with a letter, because it names the cells and files of the variant")
         try:
             self.kit = find_kit(self.text("kit"))
         except KitError as error:
             raise ConfigError(f"{self.path}: kit: {error}") from None
-        self.sizes_path = Path(self.text("sizes"))
-        self.netlist_folder = Path(self.text("netlists"))
+        # Every file of a variant is named after it, so a copied configuration never writes over another's.
+        self.sizes_path = Path(self.path).parent / f"{self.name}.sizes.toml"
+        self.netlist_folder = Path("netlist") / self.name
+        self.prediction_path = Path("doc/prediction") / f"{self.name}.md"
 
         self.vh = self.number("thresholds.vh", low=0)
         self.vl = self.number("thresholds.vl", low=0)
@@ -46,6 +60,10 @@ class Config:
         self.tolerance_pct = self.number("timing.tolerance_pct", low=0)
         if abs(self.charge_us + self.discharge_us - self.period_us) > 1e-9 * self.period_us + 1e-12:
             raise ConfigError(f"{self.path}: timing.charge_us + timing.discharge_us must equal timing.period_us")
+        if self.discharge_us >= self.charge_us:
+            raise ConfigError(f"{self.path}: timing.discharge_us ({self.discharge_us:g} us) must be shorter than "
+                              f"timing.charge_us ({self.charge_us:g} us), because the I2 sink is built of at least "
+                              f"{design.LEG_UNITS} of the units that carry I1")
 
         self.capacitance_pf = self.number("capacitor.total_pf", low=0)
         self.tiles = self.whole("capacitor.tiles")
@@ -65,7 +83,6 @@ class Config:
         self.comparator_load_ff = self.number("load.comparator_ff", low=0, allow_zero=True)
         self.wiring_load_ff = self.number("load.wiring_ff", low=0, allow_zero=True)
         self.clk_load_ff = self.number("load.clk_ff", low=0, allow_zero=True)
-        self.reference_ua = self.number("reference.current_ua", low=0)
         self.amplifier_ua = self.number("reference.amplifier_ua", low=0)
         self.comp_high_bias_ua = self.number("bias.comp_high_ua", low=0)
         self.comp_low_bias_ua = self.number("bias.comp_low_ua", low=0)
@@ -82,6 +99,9 @@ class Config:
             "cascode_gm_id", "cascode_gate_v", "level_v", "level_drop_mv", "cascode_decap_um2")}
         if self.design["level_v"] <= self.design["cascode_gate_v"]:
             raise ConfigError(f"{self.path}: design.level_v must lie above design.cascode_gate_v")
+        if self.design["level_v"] >= self.vh:
+            raise ConfigError(f"{self.path}: design.level_v ({self.design['level_v']:g} V) must lie below thresholds.vh "
+                              f"({self.vh:g} V), so that a wrong dump level steps RAMP down at the peak")
 
         self.comparators = self.read_comparators()
 
@@ -99,24 +119,79 @@ class Config:
         self.budget = {key: self.number(f"budget.{key}", low=0) for key in (
             "loop_delay_low_ns", "loop_delay_high_ns", "delay_spread_ns", "trim_margin_pct",
             "mirror_sigma_pct", "reference_sigma_pct", "amplifier_offset_mv", "supply_limit_ua", "branch_margin_pct")}
-        branches = self.get("budget.supply_ua")
-        if not isinstance(branches, dict) or not branches:
-            raise ConfigError(f"{self.path}: budget.supply_ua must be a table of branch budgets")
-        self.supply_budget = {name: self.number(f"budget.supply_ua.{name}", low=0) for name in branches}
+        self.supply_budget = {name: self.number(f"budget.supply_ua.{name}", low=0) for name in BRANCHES}
+        total = sum(self.supply_budget.values())
+        if total > self.budget["supply_limit_ua"]:
+            raise ConfigError(f"{self.path}: the branches of budget.supply_ua add up to {total:g} uA, "
+                              f"above budget.supply_limit_ua ({self.budget['supply_limit_ua']:g} uA)")
+
+        self.check_unknown(self.data, "")
+        self.check_buildable()
 
     @property
     def ramp_loads_ff(self):
         """Everything on RAMP besides the tiles."""
         return self.ramp_load_ff + self.comparator_load_ff + self.wiring_load_ff
 
+    # WHOLE-CONFIGURATION CHECKS
+    def check_unknown(self, table, prefix):
+        """Every key of the file is one that a step reads; tables are entered where some key below is read."""
+        for key, value in table.items():
+            dotted = f"{prefix}{key}"
+            if dotted in self.seen:
+                continue
+            if isinstance(value, dict) and any(path.startswith(dotted + ".") for path in self.seen):
+                self.check_unknown(value, dotted + ".")
+                continue
+            section = f"[{prefix[:-1]}]" if prefix else "the top level"
+            raise ConfigError(f"{self.path}: unknown key {dotted} in {section}")
+
+    def check_buildable(self):
+        """Step 1 by hand: the currents of the period equation against the limits that the cells put on them."""
+        op = design.operating_point(self)
+        tile_ff = op.capacitance * 1e15 - self.ramp_loads_ff
+        if tile_ff <= 0:
+            raise ConfigError(f"{self.path}: load.ramp_ff, load.comparator_ff and load.wiring_ff add up to "
+                              f"{self.ramp_loads_ff:g} fF, which leaves no room for the tiles in capacitor.total_pf "
+                              f"({self.capacitance_pf:g} pF)")
+        margin = 1 + self.budget["branch_margin_pct"] / 100
+        duty = self.charge_us / self.period_us
+        top = design.code_factor(self, design.top_code(self))
+        demands = (
+            ("vi_ref_resistor", "the reference current", op.reference),
+            ("trim_dac", "the master current at the top code", op.master * top),
+            ("i1", "the I1 leg and the steered I1", 2 * op.i1),
+            ("i2_steered", "I2 over the charge", op.i2 * duty),
+            ("level", "the level stack and its bias", op.i1 * 2 / design.PMOS_UNITS),
+        )
+        for branch, what, current in demands:
+            budget = self.supply_budget[branch]
+            if current * 1e6 > budget * margin:
+                raise ConfigError(f"{self.path}: {what} is {current * 1e6:.3f} uA by the period equation, past "
+                                  f"budget.supply_ua.{branch} ({budget:g} uA) and its budget.branch_margin_pct "
+                                  f"({self.budget['branch_margin_pct']:g}%)")
+
     # READERS
     def get(self, dotted):
         value = self.data
-        for part in dotted.split("."):
+        parts = dotted.split(".")
+        for depth, part in enumerate(parts):
             if not isinstance(value, dict) or part not in value:
-                raise ConfigError(f"{self.path}: missing key {dotted}")
+                raise ConfigError(f"{self.path}: missing key {dotted}{self.near(value, part, parts[:depth])}")
             value = value[part]
+        self.seen.add(dotted)
         return value
+
+    @staticmethod
+    def near(table, part, parents):
+        """A hint at a key of the same table that looks like a misspelling of the missing one."""
+        if not isinstance(table, dict):
+            return ""
+        close = difflib.get_close_matches(part, [str(key) for key in table], n=1, cutoff=0.75)
+        if not close:
+            return ""
+        section = f"[{'.'.join(parents)}]" if parents else "the top level"
+        return f" ({section} has {close[0]}, which no step reads)"
 
     def text(self, dotted):
         value = self.get(dotted)
@@ -170,9 +245,12 @@ class Config:
             where = f"corner[{index}]"
             if not isinstance(entry, dict):
                 raise ConfigError(f"{self.path}: {where} must be a table")
-            for key in ("name", "process", "res", "cap"):
+            for key in CORNER_KEYS:
                 if key not in entry:
                     raise ConfigError(f"{self.path}: missing key {where}.{key}")
+            for key in entry:
+                if key not in CORNER_KEYS:
+                    raise ConfigError(f"{self.path}: unknown key {where}.{key} in [[corner]]")
             if entry["process"] not in PROCESSES:
                 raise ConfigError(f"{self.path}: {where}.process must be one of {', '.join(PROCESSES)}")
             for key in ("res", "cap"):
@@ -224,4 +302,8 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ConfigError(f"{path}: not readable TOML: {error}") from None
-    return Config(data, path)
+    config = Config(data, path)
+    if config.name != path.stem:
+        raise ConfigError(f"{path}: name is {config.name!r}; it must be the file's name, {path.stem!r}, "
+                          f"which make takes as CONFIG")
+    return config

@@ -57,6 +57,10 @@ def top_code(config):
     return 2 ** config.bits - 1
 
 
+def top_cell(config):
+    return f"{config.name}_osc"
+
+
 def operating_point(config):
     capacitance = config.capacitance_pf * 1e-12
     swing = config.vh - config.vl
@@ -105,7 +109,7 @@ def groups(config, op):
         Group("vi_ref", "load", "nmos", "load", 2, op.amplifier / 2),
         Group("vi_ref", "follower", "nmos", "follower", 1, op.reference),
         Group("vi_ref", "reference", "pmos", "mirror", REFERENCE_UNITS, op.reference / REFERENCE_UNITS),
-        Group("pwm800k_osc", "master", "pmos", "mirror", REFERENCE_UNITS, op.master / REFERENCE_UNITS),
+        Group(top_cell(config), "master", "pmos", "mirror", REFERENCE_UNITS, op.master / REFERENCE_UNITS),
         Group("ramp_core", "unit", "nmos", "mirror", MASTER_UNITS + LEG_UNITS, op.unit),
         Group("ramp_core", "sink", "nmos", "mirror", op.sink_units, op.unit),
         Group("ramp_core", "bias_low", "nmos", "mirror", 1, config.comp_low_bias_ua * 1e-6),
@@ -130,7 +134,7 @@ def mirrors(op, config):
     sigma = config.budget["mirror_sigma_pct"] / 100
     reference_sigma = config.budget["reference_sigma_pct"] / 100
     return {
-        "reference": (("vi_ref.reference", "pwm800k_osc.master"), reference_sigma, [(op.reference, op.master)]),
+        "reference": (("vi_ref.reference", f"{top_cell(config)}.master"), reference_sigma, [(op.reference, op.master)]),
         "nmos": (("ramp_core.unit", "ramp_core.sink", "ramp_core.bias_low"), sigma,
                  [(op.master, op.unit * LEG_UNITS), (op.master, op.unit * op.sink_units)]),
         "pmos": (("ramp_core.source", "ramp_core.bias_high"), sigma, [(op.i1, op.i1)]),

@@ -3,16 +3,27 @@ from dataclasses import dataclass
 from .spice import Run, SimulationError
 
 RELEASE_NS = 300
-STOP_US = 4.2
 STEP_NS = 0.5
+SETTLED_CYCLES = 3
+# The release leaves RAMP under VL, so the first upward crossing of the middle comes about half a
+# period after it; the first cycle and the settled ones then need four periods and that half.
+SPAN_PERIODS = SETTLED_CYCLES + 1.6
 
 
 class MeasureError(ValueError):
     pass
 
 
-def deck(config, corner_lines, netlists, top, probes, vdd=None, title="oscillator at schematic level"):
-    """A transient of the whole oscillator: RST holds RAMP 20 mV under VL, then releases it for about three cycles.
+def stop_us(longest_us):
+    """Length of a transient whose period is at most longest_us: the release, the first cycle and the settled ones."""
+    if not longest_us > 0:
+        raise MeasureError(f"a transient needs a positive period, not {longest_us!r} us")
+    return RELEASE_NS * 1e-3 + SPAN_PERIODS * longest_us
+
+
+def deck(config, corner_lines, netlists, top, probes, longest_us, vdd=None, title="oscillator at schematic level"):
+    """A transient of the whole oscillator: RST holds RAMP 20 mV under VL, then releases it for the first
+    cycle and the settled ones at a period of up to longest_us.
 
     probes maps a branch name to the device current vectors whose sum is that branch.
     """
@@ -42,15 +53,15 @@ def deck(config, corner_lines, netlists, top, probes, vdd=None, title="oscillato
         ".options method=gear reltol=1e-4",
         ".control",
         f"save v(ramp) v(clk) i(vdd) {probes}",
-        f"tran {STEP_NS:g}n {STOP_US:g}u 0 {STEP_NS:g}n",
+        f"tran {STEP_NS:g}n {stop_us(longest_us):.4g}u 0 {STEP_NS:g}n",
         f"write out.raw v(ramp) v(clk) i(vdd) {probes}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def run(config, key, corner_lines, netlists, top, probes, vdd=None):
-    return Run(key, deck(config, corner_lines, netlists, top, probes, vdd))
+def run(config, key, corner_lines, netlists, top, probes, longest_us, vdd=None):
+    return Run(key, deck(config, corner_lines, netlists, top, probes, longest_us, vdd))
 
 
 @dataclass
@@ -112,6 +123,7 @@ class Figures:
     i2_ua: float
     branches_ua: dict
     cycles: int
+    first_us: float
 
     @property
     def amplifier_ua(self):
@@ -171,12 +183,16 @@ def cycles(time, ramp, middle, settle_s):
 
 
 def measure(waveform, vh, vl, settle_s=RELEASE_NS * 1e-9):
-    """Period, charge and discharge times, supply and ramp currents over the settled cycles."""
+    """Period, charge and discharge times, supply and ramp currents over the cycles after the first."""
     time, ramp = waveform.time, waveform.ramp
     check_vectors(time, ramp, waveform.supply)
     found = cycles(time, ramp, (vh + vl) / 2, settle_s)
-    rising, falling, peaks, troughs = found.rising, found.falling, found.peaks, found.troughs
-    periods, charges, discharges = found.periods, found.charges, found.discharges
+    if len(found.periods) < SETTLED_CYCLES + 1:
+        raise MeasureError(f"RAMP gives {len(found.periods)} whole cycles after the release; the first and "
+                           f"{SETTLED_CYCLES} settled ones are needed, so the transient is too short for this period")
+    rising, falling = found.rising[1:], found.falling
+    peaks, troughs = found.peaks[1:], found.troughs[1:]
+    periods, charges, discharges = found.periods[1:], found.charges[1:], found.discharges[1:]
 
     supply = -average(time, waveform.supply, rising[0], rising[-1])
     for name in ("i1", "i2"):
@@ -195,6 +211,7 @@ def measure(waveform, vh, vl, settle_s=RELEASE_NS * 1e-9):
         peak_v=sum(value for _, value in peaks) / len(peaks),
         trough_v=sum(value for _, value in troughs) / len(troughs),
         i1_ua=i1 * 1e6, i2_ua=i2 * 1e6, branches_ua=branches, cycles=len(periods),
+        first_us=found.periods[0] * 1e6,
     )
 
 

@@ -43,14 +43,15 @@ def predict(config, op, sizes, tables, passives):
     """I1, I2, rise and fall times and supply by hand from the sizes, the tables and the passive values.
 
     The amplifier is taken as ideal, mirrors copy by their width ratios with gds/ID from the tables
-    for the drain voltages, and the ramp runs from VL to VH into the tiles, the RAMP loads and the wiring.
+    for the drain voltages, and the ramp runs into the tiles, the RAMP loads and the wiring from one
+    loop delay of I2 under VL to one loop delay of I1 over VH, with the delays of the budget.
     """
     kit = config.kit
     nmos, pmos = tables[kit.nmos], tables[kit.pmos]
     reference = config.vl / passives.resistances[0]
 
     ref = sizes["vi_ref"]["reference"]
-    master = sizes["pwm800k_osc"]["master"]
+    master = sizes[design.top_cell(config)]["master"]
     ref_vgs = diode_vgs(pmos, ref["l"], reference / (design.REFERENCE_UNITS * ref["w"]))
     unit = sizes["ramp_core"]["unit"]
     stack = unit["stack"]
@@ -76,20 +77,31 @@ def predict(config, op, sizes, tables, passives):
     i2 *= 1 + lambda_n * (drains - im_vgs)
 
     capacitance = config.tiles * passives.tile_farad + config.ramp_loads_ff * 1e-15
-    rise = capacitance * op.swing / i1
-    fall = capacitance * op.swing / i2
+    # I1 and I2 each flow for one loop delay past their threshold, and trough to peak is that much wider.
+    swing = op.swing + (i1 * config.budget["loop_delay_high_ns"] + i2 * config.budget["loop_delay_low_ns"]) * 1e-9 / capacitance
+    rise = capacitance * swing / i1
+    fall = capacitance * swing / i2
+    period = rise + fall
 
     pair = sizes["vi_ref"]["pair"]
     tail_vgs = pmos.vgs_at_density(pair["l"], config.amplifier_ua * 0.5e-6 / pair["w"], 1.0)
     amplifier = (config.vdd - config.vl - tail_vgs) / passives.resistances[1]
-    plans = comparators.plans(config)
-    resting = sum(comparators.resting_current(plan) for plan in plans)
+    # The comparator biases are copies of the master current, so they follow it over the corners.
+    scale = master_current / op.master
+    plans = {plan.cell: plan for plan in comparators.plans(config)}
+    resting = sum(comparators.resting_current(plan) for plan in plans.values()) * scale
     # The boost tail of comp_low flows from the VH crossing to the VL crossing, the fall time.
-    boost = sum(plan.boost for plan in plans) * fall / (rise + fall)
-    duty = rise / (rise + fall)
+    boost = sum(plan.boost for plan in plans.values()) * scale * fall / period
+    # Charge drawn once a cycle: comp_high crossing VH on I1, comp_low crossing VL on I2 with its
+    # boost on, and the CLK load swung across the supply.
+    switched = (comparators.crossing_charge(plans["comp_high"], capacitance, i1, scale) +
+                comparators.crossing_charge(plans["comp_low"], capacitance, i2, scale) +
+                config.clk_load_ff * 1e-15 * config.vdd)
+    # I1 is steered into RAMP or its dump for the whole cycle, I2 comes from the level follower while RAMP charges.
+    duty = rise / period
     # The level stack and the LV bias sink each carry one source unit.
     level = 2 * leg / design.PMOS_UNITS
-    supply = reference + amplifier + master_current + leg + level + (i1 + i2) * duty + resting + boost
+    supply = reference + amplifier + master_current + leg + level + i1 + i2 * duty + resting + boost + switched / period
     return {"i1_ua": i1 * 1e6, "i2_ua": i2 * 1e6, "charge_us": rise * 1e6, "discharge_us": fall * 1e6,
             "supply_ua": supply * 1e6}
 

@@ -1,4 +1,5 @@
 import copy
+from dataclasses import dataclass
 
 import numpy
 from scipy.optimize import least_squares
@@ -14,25 +15,65 @@ VARIABLES = (
 )
 STEP = 0.02
 MAX_EVALUATIONS = 12
+SINK_RANGE = 2.0
+TAIL_RANGE = 4.0
+AT_BOUND = 0.005
 
 
-def bounds(config, start, figures):
-    """Bounds of each variable from the budgets and the figures at the start point.
+@dataclass(frozen=True)
+class Bound:
+    low: float
+    high: float
+    below: str          # what stops the variable at its low end, with the key that sets it
+    above: str
+
+
+def bounds(config, op, start, figures):
+    """Bounds of each variable from the step 1 currents, the budgets and the figures at the start point.
 
     The reference current falls as its resistor grows and may lie within the branch margin of its
-    budget either way; the amplifier current falls as its resistor grows and may not pass its
-    budget; the sink stays within half and twice its first width.
+    step 1 value either way; the amplifier current falls as its resistor grows and may not pass its
+    budget; the sink and the tail resistor stay within a range of their step 4 sizes.
     """
-    margin = 1 + config.budget["branch_margin_pct"] / 100
-    reference = figures.branches_ua["reference"]
-    reference_budget = config.supply_budget["vi_ref_resistor"]
+    margin_pct = config.budget["branch_margin_pct"]
+    margin = 1 + margin_pct / 100
+    reference, wanted = figures.branches_ua["reference"], op.reference * 1e6
     amplifier = figures.branches_ua["amplifier"]
     amplifier_budget = config.supply_budget["vi_ref_amplifier"]
-    resistor = (start[0] * reference / (margin * reference_budget), start[0] * reference * margin / reference_budget)
-    sink = (start[1] * 0.5, start[1] * 2.0)
-    tail = (start[2] * amplifier / amplifier_budget, start[2] * 4.0)
-    low, high = zip(resistor, sink, tail)
-    return numpy.array(low), numpy.array(high)
+    step1 = f"the {wanted:.3f} uA of step 1 (budget.branch_margin_pct = {margin_pct:g})"
+    return [
+        Bound(start[0] * reference / (margin * wanted), start[0] * reference * margin / wanted,
+              f"the reference current may lie at most {margin_pct:g}% above {step1}",
+              f"the reference current may lie at most {margin_pct:g}% below {step1}"),
+        Bound(start[1] / SINK_RANGE, start[1] * SINK_RANGE,
+              f"the sink may be {SINK_RANGE:g} times narrower than its step 4 width, a range that the tool sets; "
+              f"its {op.sink_units} units come from timing.charge_us and timing.discharge_us",
+              f"the sink may be {SINK_RANGE:g} times wider than its step 4 width, a range that the tool sets; "
+              f"its {op.sink_units} units come from timing.charge_us and timing.discharge_us"),
+        Bound(start[2] * amplifier / amplifier_budget, start[2] * TAIL_RANGE,
+              f"the amplifier current may not pass budget.supply_ua.vi_ref_amplifier ({amplifier_budget:g} uA)",
+              f"the tail resistor may be {TAIL_RANGE:g} times its step 4 length, a range that the tool sets, "
+              f"for the amplifier current reference.amplifier_ua ({config.amplifier_ua:g} uA)"),
+    ]
+
+
+def limits(found):
+    return numpy.array([bound.low for bound in found]), numpy.array([bound.high for bound in found])
+
+
+def stops(found, point):
+    """What holds each variable that the search left at a bound.
+
+    The trust-region search keeps its points strictly inside the bounds, so a variable within
+    AT_BOUND of a bound counts as stopped there.
+    """
+    texts = []
+    for (key, field), bound, value in zip(VARIABLES, found, point):
+        if value <= bound.low * (1 + AT_BOUND):
+            texts.append(f"{key}.{field} stopped at its lower bound {bound.low:.4g} um: {bound.below}")
+        elif value >= bound.high * (1 - AT_BOUND):
+            texts.append(f"{key}.{field} stopped at its upper bound {bound.high:.4g} um: {bound.above}")
+    return texts
 
 
 def apply(sizes, point):
@@ -57,10 +98,11 @@ class Settle:
     evaluate(list of sizes) simulates each in one batch and returns the oscillator figures.
     """
 
-    def __init__(self, config, sizes, evaluate):
-        self.config, self.sizes, self.evaluate = config, sizes, evaluate
+    def __init__(self, config, op, sizes, evaluate):
+        self.config, self.op, self.sizes, self.evaluate = config, op, sizes, evaluate
         self.cache = {}
         self.history = []
+        self.stops = []
 
     def key(self, point):
         return tuple(snap(value) for value in point)
@@ -101,12 +143,18 @@ class Settle:
 
     def run(self):
         start = start_point(self.sizes)
-        low, high = bounds(self.config, start, self.points([start])[0])
+        found = bounds(self.config, self.op, start, self.points([start])[0])
+        low, high = limits(found)
+        if numpy.any(low >= high):
+            raise DesignError("the settle has no room: " + "; ".join(
+                f"{key}.{field} must lie from {bound.low:.4g} to {bound.high:.4g} um, where {bound.below} and {bound.above}"
+                for (key, field), bound in zip(VARIABLES, found) if bound.low >= bound.high))
         start = numpy.clip(start, low, high)
         result = least_squares(self.residuals, start, jac=self.jacobian, bounds=(low, high), x_scale=start,
                                xtol=1e-4, ftol=1e-6, max_nfev=MAX_EVALUATIONS, method="trf")
         if not numpy.all(numpy.isfinite(result.x)):
             raise DesignError("the settle ended on a point that is not finite")
+        self.stops = stops(found, result.x)
         point = self.key(result.x)
         figures = self.points([numpy.array(point)])[0]
         return apply(self.sizes, point), figures, result

@@ -3,11 +3,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, comparators, design, gmid, oscillator, passives, prediction, settle
+from . import cells, comparators, design, gmid, oscillator, passives, prediction, settle, sizes as sizes_file
 from .equations import DesignError
 from .spice import SimulationError, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
+HELD = Path(__file__).resolve().with_name("held.toml")
 
 
 class CheckError(RuntimeError):
@@ -142,13 +143,19 @@ def refine(config, op, found, proposals, committed):
     return refined
 
 
-def compose(config, op, refined, committed):
-    """The sizes before the settle: held groups as committed, every other group as refined."""
-    composed = {}
+def held_groups(committed):
+    """The logic groups that keep their drawn sizes: the committed ones, or the tool's for a new configuration."""
+    found = {}
     for cell, groups in committed.items():
         for name, group in groups.items():
             if group.get("held"):
-                composed.setdefault(cell, {})[name] = dict(group)
+                found.setdefault(cell, {})[name] = dict(group)
+    return found or sizes_file.read(HELD)
+
+
+def compose(config, op, refined, committed):
+    """The sizes before the settle: held groups as committed, every other group as refined."""
+    composed = held_groups(committed)
     kinds = {group.key: group.kind for group in design.groups(config, op)}
     for key, size in refined.items():
         cell, name = key.split(".", 1)
@@ -178,10 +185,6 @@ def project_path(path):
     return resolved.relative_to(ROOT).as_posix() if resolved.is_relative_to(ROOT) else str(path)
 
 
-def top_cell(config):
-    return f"{config.name}_osc"
-
-
 def netlist_texts(config, op, sizes):
     kit = config.kit
     plans = {plan.cell: plan for plan in comparators.plans(config)}
@@ -192,9 +195,9 @@ def netlist_texts(config, op, sizes):
         "ramp_core": cells.ramp_core(kit, sizes, op.sink_units, design.MASTER_UNITS, design.LEG_UNITS, design.PMOS_UNITS),
         "cap_array": cells.cap_array(kit, sizes, config.tiles),
         "vi_ref": cells.vi_ref(kit, sizes, design.REFERENCE_UNITS),
-        top_cell(config): cells.pwm800k_osc(kit, sizes, design.REFERENCE_UNITS, top_cell(config)),
+        design.top_cell(config): cells.top(kit, sizes, design.REFERENCE_UNITS, design.top_cell(config)),
     }
-    header = cells.GENERATOR.format(sizes=config.sizes_path.as_posix(), config=project_path(config.path))
+    header = cells.GENERATOR.format(sizes=project_path(config.sizes_path), config=project_path(config.path))
     return {cell: header + "\n" + text for cell, text in texts.items()}
 
 
@@ -216,29 +219,42 @@ def device_vector(kit, path, kind):
 
 
 def probes(config, sizes):
-    """Device currents that the oscillator runs save: the two switches and each steady branch."""
+    """Device currents that the oscillator runs save: the two switches and each steady branch.
+
+    A stacked device is probed at its first part, which carries the current of the whole stack.
+    """
     kit = config.kit
-    stacked = lambda group: "a" if sizes["ramp_core"][group].get("stack", 1) > 1 else ""
+    top = design.top_cell(config)
+
+    def device(instance, cell, group, kind, inside=""):
+        try:
+            stack = sizes[cell][group].get("stack", 1)
+        except KeyError:
+            raise DesignError(f"the sizes give no {cell}.{group} to probe") from None
+        return device_vector(kit, f"{inside}{instance}{'a' if stack > 1 else ''}", kind)
+
     return {
-        "i1": [device_vector(kit, "xcore.xsw1", "pmos")],
-        "i2": [device_vector(kit, "xcore.xsw2", "nmos")],
-        "reference": [device_vector(kit, "xref.xmf", "nmos")],
-        "amplifier": [device_vector(kit, "xref.xma1", "pmos"), device_vector(kit, "xref.xma2", "pmos")],
-        "master": [device_vector(kit, f"xmm{index}", "pmos") for index in range(1, design.REFERENCE_UNITS + 1)],
-        "leg": [device_vector(kit, f"xcore.xml{index}{stacked('unit')}", "nmos") for index in range(1, design.LEG_UNITS + 1)],
-        "i2_dump": [device_vector(kit, "xcore.xdm2", "pmos")],
-        "level": [device_vector(kit, "xcore.xpv", "pmos"), device_vector(kit, f"xcore.xlb{stacked('cascode_bias')}", "nmos")],
+        "i1": [device("xsw1", "ramp_core", "charge_switch", "pmos", "xcore.")],
+        "i2": [device("xsw2", "ramp_core", "discharge_switch", "nmos", "xcore.")],
+        "reference": [device("xmf", "vi_ref", "follower", "nmos", "xref.")],
+        "amplifier": [device(f"xma{index}", "vi_ref", "pair", "pmos", "xref.") for index in (1, 2)],
+        "master": [device(f"xmm{index}", top, "master", "pmos") for index in range(1, design.REFERENCE_UNITS + 1)],
+        "leg": [device(f"xml{index}", "ramp_core", "unit", "nmos", "xcore.") for index in range(1, design.LEG_UNITS + 1)],
+        "i2_dump": [device("xdm2", "ramp_core", "discharge_dump", "pmos", "xcore.")],
+        "level": [device("xpv", "ramp_core", "source", "pmos", "xcore."),
+                  device("xlb", "ramp_core", "cascode_bias", "nmos", "xcore.")],
     }
 
 
 def simulate(config, steps, jobs, folder, vdd=None):
-    """Oscillator transients, one a job of (key, corner, netlist paths, sizes); figures by key."""
+    """Oscillator transients, one a job of (key, corner, netlist paths, sizes, longest period in us); figures by key."""
     kit = config.kit
     runs = [oscillator.run(config, key, kit.corner_lines(config.corner(corner)), [Path(path).resolve() for path in paths],
-                           top_cell(config), probes(config, sizes), vdd) for key, corner, paths, sizes in jobs]
+                           design.top_cell(config), probes(config, sizes), longest, vdd)
+            for key, corner, paths, sizes, longest in jobs]
     results = steps.batch(runs, folder)
     figures = {}
-    for key, corner, _, sizes in jobs:
+    for key, corner, _, sizes, _ in jobs:
         try:
             figures[key] = oscillator.measure(oscillator.waveform(results[key], probes(config, sizes)), config.vh, config.vl)
         except oscillator.MeasureError as error:
@@ -271,19 +287,35 @@ def missed(rows):
 
 
 # STEP 5
-def settle_sizes(config, op, refined, committed, steps, build):
+def longest_period(config, predicted_us):
+    """The longest period that a run must hold: the hand value or the target, whichever is longer, and
+    the error that prediction.tolerance_pct allows the hand value."""
+    return max(predicted_us, config.period_us) * (1 + config.prediction_tolerance_pct / 100)
+
+
+def hand_period(config, op, sizes, found, values, corner):
+    process = config.corner(corner).process
+    kit = config.kit
+    hand = prediction.predict(config, op, sizes, {model: found[(model, process)] for model in (kit.nmos, kit.pmos)}, values)
+    return hand["charge_us"] + hand["discharge_us"]
+
+
+def settle_sizes(config, op, refined, committed, found, steps, build):
     start = compose(config, op, refined, committed)
+    values = passive_values(config, steps, start, ["tt"])["tt"]
+    longest = longest_period(config, hand_period(config, op, start, found, values, "tt"))
+    print(f"settle transients hold periods of up to {longest:.3f} us ({oscillator.stop_us(longest):.3g} us long)")
     counter = itertools.count(1)
 
     def evaluate(candidates):
         jobs = []
         for candidate in candidates:
             key = f"point{next(counter):03d}"
-            jobs.append((key, "tt", write_netlists(config, op, candidate, build / "settle" / key), candidate))
+            jobs.append((key, "tt", write_netlists(config, op, candidate, build / "settle" / key), candidate, longest))
         figures = simulate(config, steps, jobs, "settle")
-        return [figures[key] for key, _, _, _ in jobs]
+        return [figures[key] for key, *_ in jobs]
 
-    search = settle.Settle(config, start, evaluate)
+    search = settle.Settle(config, op, start, evaluate)
     final, figures, result = search.run()
     rows = []
     for number, (point, point_figures) in enumerate(search.history, 1):
@@ -293,7 +325,12 @@ def settle_sizes(config, op, refined, committed, steps, build):
     print(table(("point", *(f"{key}.{field}" for key, field in settle.VARIABLES), "period (us)", "charge (us)",
                  "discharge (us)", "amplifier (uA)", "supply (uA)"), rows))
     print(f"least_squares: {result.message} ({result.nfev} evaluations)")
-    print_targets(target_rows(config, figures), config.tolerance_pct)
+    targets = target_rows(config, figures)
+    print_targets(targets, config.tolerance_pct)
+    for text in search.stops:
+        print(f"bound: {text}")
+    if search.stops and missed(targets):
+        raise CheckError(f"the settle missed {', '.join(missed(targets))} at tt against a bound: " + "; ".join(search.stops))
     return final, figures
 
 
@@ -315,7 +352,8 @@ def branch_rows(config, figures):
         "vi_ref_resistor": branches["reference"],
         "vi_ref_amplifier": branches["amplifier"],
         "trim_dac": branches["master"],
-        "i1": branches["leg"] + figures.i1_ua * duty,
+        # I1 is steered, into RAMP or into its dump, so it flows for the whole cycle.
+        "i1": branches["leg"] + figures.i1_ua,
         "i2_steered": branches["i2_dump"] * duty,
         "level": branches["level"],
     }
@@ -332,7 +370,6 @@ def branch_rows(config, figures):
 
 def predict(config, op, sizes, found, steps, netlists):
     corners = config.prediction_corners
-    figures = simulate(config, steps, [(name, name, netlists, sizes) for name in corners], "prediction")
     values = passive_values(config, steps, sizes, corners)
     kit = config.kit
     predicted = {}
@@ -340,6 +377,9 @@ def predict(config, op, sizes, found, steps, netlists):
         process = config.corner(name).process
         predicted[name] = prediction.predict(config, op, sizes, {model: found[(model, process)] for model in (kit.nmos, kit.pmos)},
                                              values[name])
+    jobs = [(name, name, netlists, sizes,
+             longest_period(config, predicted[name]["charge_us"] + predicted[name]["discharge_us"])) for name in corners]
+    figures = simulate(config, steps, jobs, "prediction")
     rows = prediction.rows(predicted, figures, corners)
     text = prediction.markdown(rows, corners, "")
     print(text)
@@ -372,17 +412,21 @@ def prediction_document(config, report, command):
         f"Made by `{command}` at {config.vdd:g} V and {config.temp:g} C, at the corners {corners}.",
         "",
         "The predicted values are hand equations of the sizing tool. The reference current is VL over the",
-        "rppd resistance of the corner, mirrors copy it by their width ratios with gds/ID from the gm/ID tables,",
-        "and the rise and fall times move the tiles, the RAMP loads and the RAMP wiring from VL to VH. The",
-        "simulated values come from a schematic transient of the whole oscillator at the nominal code, with a",
-        "capacitor in place of the RAMP wiring of the extracted top. The rise and fall times are measured",
-        "trough to peak and peak to trough, so they include the overshoots of both loop delays, which the",
-        "prediction leaves out. The predicted supply counts the steady branches and the static",
-        "currents of the comparators, and leaves out the switching current of the latch and the comparators.",
+        "rppd resistance of the corner, and mirrors copy it by their width ratios with gds/ID from the gm/ID",
+        "tables. The rise and fall times move the tiles, the RAMP loads and the RAMP wiring from one loop delay",
+        "of I2 under VL to one loop delay of I1 over VH, with the delays of budget.loop_delay_low_ns and",
+        "budget.loop_delay_high_ns. The predicted supply counts the steady branches, the comparator currents",
+        "scaled with the master current of the corner, and the charge drawn once a cycle by the load copies",
+        "of each comparator as RAMP crosses its threshold and by the CLK load. It leaves out the nodes inside",
+        "the latch, the kick of the comp_low boost tail and the crowbar current of the comparator outputs.",
+        "",
+        "The simulated values come from a schematic transient of the whole oscillator at the nominal code, with",
+        "a capacitor in place of the RAMP wiring of the extracted top. They are averaged over the cycles after",
+        "the first, and the rise and fall times are measured trough to peak and peak to trough.",
         "",
         report["table"].rstrip(),
         "",
         f"At tt the simulated period is {tt.period_us:.4f} us, the ramp runs from {tt.trough_v:.3f} V to {tt.peak_v:.3f} V,",
-        f"and {tt.cycles} whole cycles were averaged.",
+        f"and {tt.cycles} whole cycles after the first were averaged.",
         "",
     ])

@@ -49,9 +49,9 @@ def set_times(charge, discharge, period):
     return change
 
 
-def test_short_positive_times_are_read():
-    config = load_with(set_times(1e-3, 1e-4, 1.1e-3))
-    assert config.discharge_us == 1e-4
+def test_longer_positive_times_are_read():
+    config = load_with(set_times(2.3, 0.2, 2.5))
+    assert config.discharge_us == 0.2
 
 
 @pytest.mark.parametrize("charge, discharge, key", [
@@ -197,3 +197,106 @@ def test_missing_comparator_key_is_named():
         del values["comparators"]["comp_low"]["pair_gm_id"]
     with pytest.raises(ConfigError, match="comparators.comp_low.pair_gm_id"):
         load_with(change)
+
+
+# UNKNOWN KEYS
+@pytest.mark.parametrize("change, name, section", [
+    (lambda values: values.update(sizes="configs/pwm800k.sizes.toml"), "sizes", "the top level"),
+    (lambda values: values["timing"].update(jitter_pct=1), "timing.jitter_pct", r"\[timing\]"),
+    (lambda values: values["budget"]["supply_ua"].update(dac=5), "budget.supply_ua.dac", r"\[budget.supply_ua\]"),
+    (lambda values: values["comparators"]["comp_low"].update(boost_units=5), "comparators.comp_low.boost_units",
+     r"\[comparators.comp_low\]"),
+    (lambda values: values.update(extra={"a": 1}), "extra", "the top level"),
+    (lambda values: values["corner"][2].update(vdd=3.0), r"corner\[2\].vdd", r"\[\[corner\]\]"),
+])
+def test_unknown_key_fails_with_its_name_and_section(change, name, section):
+    with pytest.raises(ConfigError, match=f"unknown key {name} in {section}"):
+        load_with(change)
+
+
+def test_misspelt_budget_key_is_named_with_the_one_it_resembles():
+    def change(values):
+        values["budget"]["supply_ua"]["trimdac"] = values["budget"]["supply_ua"].pop("trim_dac")
+    with pytest.raises(ConfigError, match=r"missing key budget.supply_ua.trim_dac \(\[budget.supply_ua\] has trimdac"):
+        load_with(change)
+
+
+def test_misspelt_limit_is_named():
+    def change(values):
+        values["budget"]["supply_limt_ua"] = values["budget"].pop("supply_limit_ua")
+    with pytest.raises(ConfigError, match=r"missing key budget.supply_limit_ua \(\[budget\] has supply_limt_ua"):
+        load_with(change)
+
+
+def test_branch_without_a_budget_fails():
+    with pytest.raises(ConfigError, match="missing key budget.supply_ua.level$"):
+        load_with(lambda values: values["budget"]["supply_ua"].pop("level"))
+
+
+# WHAT THE CELLS CAN BUILD
+@pytest.mark.parametrize("charge, discharge", [(0.625, 0.625), (0.6, 0.65)])
+def test_discharge_as_long_as_the_charge_is_refused(charge, discharge):
+    with pytest.raises(ConfigError, match=rf"timing.discharge_us \({discharge:g} us\) must be shorter than "
+                                          rf"timing.charge_us \({charge:g} us\)"):
+        load_with(set_times(charge, discharge, 1.25))
+
+
+def test_discharge_just_shorter_than_the_charge_is_read():
+    config = load_with(set_times(1.2501, 1.2499, 2.5))
+    assert config.discharge_us < config.charge_us
+
+
+def test_dump_level_at_vh_fails():
+    with pytest.raises(ConfigError, match=r"design.level_v \(1.72 V\) must lie below thresholds.vh"):
+        load_with(lambda values: values["design"].update(level_v=1.72))
+
+
+@pytest.mark.parametrize("limit, ok", [(55.5, True), (55.4, False)])
+def test_branch_budgets_within_the_supply_limit(limit, ok):
+    change = lambda values: values["budget"].update(supply_limit_ua=limit)
+    if ok:
+        assert load_with(change).budget["supply_limit_ua"] == limit
+    else:
+        with pytest.raises(ConfigError, match=r"add up to 55.5 uA, above budget.supply_limit_ua \(55.4 uA\)"):
+            load_with(change)
+
+
+# The reference current of pwm800k is 5.115 uA, so its budget with the 20% margin must be 4.262 uA or more.
+@pytest.mark.parametrize("budget, ok", [(4.27, True), (4.26, False)])
+def test_reference_current_against_its_budget(budget, ok):
+    change = lambda values: values["budget"]["supply_ua"].update(vi_ref_resistor=budget)
+    if ok:
+        assert load_with(change).supply_budget["vi_ref_resistor"] == budget
+    else:
+        with pytest.raises(ConfigError, match=rf"the reference current is 5.115 uA by the period equation, past "
+                                              rf"budget.supply_ua.vi_ref_resistor \({budget:g} uA\)"):
+            load_with(change)
+
+
+def test_larger_capacitor_on_the_old_budgets_is_refused():
+    with pytest.raises(ConfigError, match="budget.supply_ua.vi_ref_resistor"):
+        load_with(lambda values: values["capacitor"].update(total_pf=4.0))
+
+
+# NAMES AND PATHS
+def test_paths_follow_the_name(tmp_path):
+    values = data()
+    values["name"] = "pwm400k"
+    path = tmp_path / "pwm400k.toml"
+    config = config_file.Config(values, path)
+    assert config.sizes_path == tmp_path / "pwm400k.sizes.toml"
+    assert config.netlist_folder.as_posix() == "netlist/pwm400k"
+    assert config.prediction_path.as_posix() == "doc/prediction/pwm400k.md"
+
+
+@pytest.mark.parametrize("name", ["Pwm800k", "pwm-800k", "800k", ""])
+def test_name_that_cannot_name_a_cell_fails(name):
+    with pytest.raises(ConfigError, match="name"):
+        load_with(lambda values: values.update(name=name))
+
+
+def test_name_other_than_the_file_fails(tmp_path):
+    path = tmp_path / "pwm400k.toml"
+    path.write_text(CONFIG.read_text())
+    with pytest.raises(ConfigError, match="name is 'pwm800k'; it must be the file's name, 'pwm400k'"):
+        config_file.load(path)

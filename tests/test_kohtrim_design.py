@@ -64,9 +64,9 @@ def test_wiring_just_inside_the_total_leaves_a_tile():
 
 
 @pytest.mark.parametrize("wiring", [1800, 1800.5])
-def test_wiring_that_takes_the_rest_fails(wiring):
-    with pytest.raises(DesignError, match=f"with {wiring:g} fF of wiring, leave no capacitance for the tiles"):
-        tile_ff(config_with_loads(50, 150, wiring))
+def test_wiring_that_takes_the_rest_is_refused_on_loading(wiring):
+    with pytest.raises(config_file.ConfigError, match=f"add up to {200 + wiring:g} fF, which leaves no room for the tiles"):
+        config_with_loads(50, 150, wiring)
 
 
 # MIRROR LENGTH AND STACK

@@ -9,7 +9,7 @@ from kohtrim.oscillator import MeasureError, Waveform
 VH, VL = 1.72, 0.57
 
 
-def triangle(charge=1.15e-6, discharge=0.1e-6, peak=1.74, trough=0.55, stop=4.2e-6, step=1e-9, start=0.3e-6):
+def triangle(charge=1.15e-6, discharge=0.1e-6, peak=1.74, trough=0.55, stop=6.2e-6, step=1e-9, start=0.3e-6):
     """RAMP held at the trough until start, then whole triangles; one sample a step."""
     time, ramp = [], []
     count = int(round(stop / step))
@@ -44,7 +44,8 @@ def test_triangle_figures():
     assert figures.supply_ua == pytest.approx(60)
     assert (figures.i1_ua, figures.i2_ua) == (pytest.approx(2), pytest.approx(23))
     assert figures.amplifier_ua == pytest.approx(1.6)
-    assert figures.cycles == 2
+    assert figures.cycles == 3
+    assert figures.first_us == pytest.approx(1.25, rel=1e-3)
 
 
 def test_charge_and_discharge_are_not_swapped():
@@ -54,13 +55,45 @@ def test_charge_and_discharge_are_not_swapped():
 
 
 def test_period_of_a_slower_ramp():
-    figures = oscillator.measure(waveform(*triangle(charge=1.2e-6, stop=5e-6)), VH, VL)
+    figures = oscillator.measure(waveform(*triangle(charge=1.2e-6, stop=6.5e-6)), VH, VL)
     assert figures.period_us == pytest.approx(1.3, rel=1e-3)
 
 
 def test_run_with_one_cycle_fails():
     with pytest.raises(MeasureError, match="no whole cycle"):
         oscillator.measure(waveform(*triangle(stop=2.0e-6)), VH, VL)
+
+
+@pytest.mark.parametrize("stop, whole", [(5.5e-6, 3), (4.2e-6, 2)])
+def test_run_without_three_settled_cycles_fails(stop, whole):
+    with pytest.raises(MeasureError, match=f"gives {whole} whole cycles after the release; the first and 3 settled"):
+        oscillator.measure(waveform(*triangle(stop=stop)), VH, VL)
+
+
+def piecewise(points, step=1e-9):
+    """RAMP through the (moment, value) corners given, one sample a step."""
+    time, ramp = [], []
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        count = int(round((stop - start) / step))
+        for index in range(count):
+            time.append(start + index * step)
+            ramp.append(low + (high - low) * index / count)
+    time.append(points[-1][0])
+    ramp.append(points[-1][1])
+    return time, ramp
+
+
+def test_first_cycle_is_left_out_of_the_figures():
+    # The first discharge takes 0.3 us, the later ones 0.1 us.
+    points = [(0.0, 0.55), (0.3e-6, 0.55), (1.45e-6, 1.74), (1.75e-6, 0.55)]
+    moment = 1.75e-6
+    for _ in range(4):
+        points += [(moment + 1.15e-6, 1.74), (moment + 1.25e-6, 0.55)]
+        moment += 1.25e-6
+    figures = oscillator.measure(waveform(*piecewise(points)), VH, VL)
+    assert figures.first_us == pytest.approx(1.45, rel=1e-3)
+    assert figures.period_us == pytest.approx(1.25, rel=1e-3)
+    assert figures.discharge_us == pytest.approx(0.1, rel=1e-2)
 
 
 def test_ramp_that_never_crosses_fails():
@@ -121,7 +154,7 @@ def deck_with_wiring(wiring):
     values = tomllib.loads((ROOT / "configs/pwm800k.toml").read_text())
     values["load"]["wiring_ff"] = wiring
     config = config_file.Config(values, "case.toml")
-    return oscillator.deck(config, [], ["cells.spice"], "pwm800k_osc", {"i1": ["@n.xosc.xcore.xsw1.nsg13_hv_pmos[ids]"]})
+    return oscillator.deck(config, [], ["cells.spice"], "pwm800k_osc", {"i1": ["@n.xosc.xcore.xsw1.nsg13_hv_pmos[ids]"]}, 1.25)
 
 
 @pytest.mark.parametrize("wiring, line", [(31.5, "CWIRE RAMP 0 31.5f"), (0, "CWIRE RAMP 0 0f")])
@@ -129,3 +162,26 @@ def test_deck_holds_the_configured_wiring_on_ramp(wiring, line):
     lines = deck_with_wiring(wiring).splitlines()
     assert [text for text in lines if text.startswith("CWIRE")] == [line]
     assert "CRAMP RAMP 0 50f" in lines
+
+
+# LENGTH OF THE TRANSIENT
+@pytest.mark.parametrize("period, stop", [(1.25, 0.3 + 4.6 * 1.25), (2.5, 0.3 + 4.6 * 2.5), (0.5, 0.3 + 4.6 * 0.5)])
+def test_transient_length_follows_the_period(period, stop):
+    assert oscillator.stop_us(period) == pytest.approx(stop)
+    config = config_file.load(ROOT / "configs/pwm800k.toml")
+    lines = oscillator.deck(config, [], ["cells.spice"], "pwm800k_osc", {}, period).splitlines()
+    assert [line for line in lines if line.startswith("tran")] == [f"tran 0.5n {stop:.4g}u 0 0.5n"]
+
+
+@pytest.mark.parametrize("period", [0, -1.25, float("nan")])
+def test_transient_without_a_period_fails(period):
+    with pytest.raises(MeasureError, match="positive period"):
+        oscillator.stop_us(period)
+
+
+def test_transient_holds_the_first_and_three_settled_cycles():
+    # A triangle just as long as the transient of its own period still gives the figures.
+    period = 1.25e-6
+    figures = oscillator.measure(waveform(*triangle(stop=oscillator.stop_us(1.25) * 1e-6)), VH, VL)
+    assert figures.cycles == oscillator.SETTLED_CYCLES
+    assert figures.period_us == pytest.approx(period * 1e6, rel=1e-3)

@@ -19,8 +19,19 @@ def committed(config):
     return sizes_file.read(ROOT / config.sizes_path)
 
 
-def test_committed_netlists_are_the_generator_output(config, committed):
-    texts = tool.netlist_texts(config, design.operating_point(config), committed)
+CONFIGS = sorted(path for path in (ROOT / "configs").glob("*.toml") if not path.name.endswith(".sizes.toml"))
+
+
+def test_variants_are_committed():
+    assert [path.stem for path in CONFIGS] == ["pwm500k", "pwm800k"]
+
+
+@pytest.mark.parametrize("path", CONFIGS, ids=[path.stem for path in CONFIGS])
+def test_committed_netlists_are_the_generator_output(path):
+    config = config_file.load(path)
+    texts = tool.netlist_texts(config, design.operating_point(config), sizes_file.read(config.sizes_path))
+    assert sorted((ROOT / config.netlist_folder).glob("*.spice")) == sorted(ROOT / config.netlist_folder / f"{cell}.spice"
+                                                                            for cell in texts)
     for cell, text in texts.items():
         assert (ROOT / config.netlist_folder / f"{cell}.spice").read_text() == text, cell
 
