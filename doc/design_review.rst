@@ -163,7 +163,7 @@ Two faults found in the schematic transients of the sizing tool's settle.
      - With only the two ramp switches, the I2 sink fell into the linear region while its switch was open, and its channel charge moved the shared master gate by about 100 mV at each start of the discharge. I2 reached 37 uA against 23 uA, and I1 started each charge about 40% high.
      - serious
      - Both sources are steered: a dump switch keeps each one in saturation while its ramp switch is open. This costs I2 during the charge, about 24 uA of average supply, inside the 80 uA limit.
-     - The prediction table of ``python -m kohtrim size --check`` in ``make pwm800k``, which fails when the simulated I2 lies more than 25% from the hand value (doc/prediction.md). Since the cascode went in, the rows ramp_core_sink_margin_code0 and ramp_core_sink_margin_code31 hold the sink in saturation over a whole cycle, switch edges included, and the rows ramp_core_im_ripple_code0 and ramp_core_im_ripple_code31 bound the kick on the master gate IM, both on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``).
+     - The prediction table of ``python -m kohtrim size --check`` in ``make pwm800k``, which fails when the simulated I2 lies more than 25% from the hand value (doc/prediction/pwm800k.md). Since the cascode went in, the rows ramp_core_sink_margin_code0 and ramp_core_sink_margin_code31 hold the sink in saturation over a whole cycle, switch edges included, and the rows ramp_core_im_ripple_code0 and ramp_core_im_ripple_code31 bound the kick on the master gate IM, both on the extracted ramp_core at every corner (``benches/ramp_core_step.sp``).
    * - S2
      - Transients of the whole oscillator stopped with "timestep too small" where the latch switches: twice in the first settles with the default trapezoidal steps, and 5 times in 24 runs with perturbed sizes with Gear steps alone.
      - moderate

@@ -92,9 +92,11 @@ The sizes of every cell come from `python -m kohtrim size configs/pwm800k.toml`,
 2. A first W/L of every biased device by the square law, with K' and Vth from one operating point of a 10/1 um device at |Vgs| = 1.2 V and |Vds| = 3.3 V (tt): 108.7 uA/V^2 and 0.604 V for sg13_hv_nmos, 34.1 uA/V^2 and 0.674 V for sg13_hv_pmos. The overdrive is 2/(gm/ID) of the device's role.
 3. gm/ID tables of both devices at tt, ff and ss, swept by the tool over Vgs (20 mV steps), Vds (0.1 V steps) and nine lengths from 0.5 to 10 um, written to build/kohtrim/pwm800k/gmid. gm/ID is taken from the slope of the drain current against Vgs.
 4. Sizes from the tables. Mirrors run at gm/ID 5 and the longest length that the table gives is used only where the mismatch budget needs it: the current per gate area must stay under the limit that keeps every stage of the mirror within its sigma (0.5% a stage, 0.3% from the reference to the master) with the kit's Pelgrom coefficients (AVT 7 mV um and 4.5 mV um, Abeta 0.5% um and 0.4% um). Past 10 um, devices are stacked in series on one gate. The input pair of the reference amplifier runs at gm/ID 15 and its loads at gm/ID 6, each with the gate area that keeps the offset within 2 mV. Switches are sized for a 20 mV drop in the linear region. The comparators are sized from their offset budget (Comparators, above).
-5. The settle. SciPy's least_squares moves the reference resistor, the I2 sink width and the amplifier's tail resistor until the period, the charge and discharge times and the amplifier current at tt are met, on schematic transients of the whole oscillator. The reference and amplifier currents are bounded by their budgets (the reference within 20% either way, the amplifier at most 2 uA), and the supply current is checked against the 80 uA limit.
+5. The settle. SciPy's least_squares moves the reference resistor, the I2 sink width and the amplifier's tail resistor until the period, the charge and discharge times and the amplifier current at tt are met, on schematic transients of the whole oscillator. The reference current may lie within budget.branch_margin_pct (20%) of its step 1 value either way, the amplifier current may not pass its budget (2 uA), the sink stays within half and twice its step 4 width and the tail resistor within four times its step 4 length. The supply current is checked against the limit of the configuration (80 uA). When the settle misses a target with a variable at a bound, it stops with the bound and the configuration key that sets it.
 6. The netlists, each with a first line that names its generator, and the sizes file. The latch and the logic of the comparators (inverters, the boost switch) are held at their drawn sizes.
-7. The prediction table (doc/prediction.md): the tool's hand values of I1, I2, the rise and fall times and the supply current beside the schematic transients at tt, ff_bcs and ss_wcs.
+7. The prediction table (doc/prediction/pwm800k.md): the tool's hand values of I1, I2, the rise and fall times and the supply current beside the schematic transients at tt, ff_bcs and ss_wcs.
+
+Each transient of the tool holds the release, a first cycle and three settled cycles at the longest period that the run can have, which is the hand period of step 7 (or the target, if longer) plus prediction.tolerance_pct (25%). The figures are averaged over the cycles after the first. For pwm800k this makes the prediction runs 7.5 us (ff_bcs), 7.7 us (tt) and 9.1 us (ss_wcs) long, where they were 4.2 us before.
 
 The settle runs only in `make size`. In CI, `make pwm800k` runs `python -m kohtrim size configs/pwm800k.toml --check`, which repeats steps 1 to 4, simulates the committed sizes and prints the prediction table, and fails when the committed comparator sizes differ from those of step 4, when a target at tt is missed, when a branch that the tool sizes passes its supply budget by more than 20%, or when a prediction is more than 25% off. signoff's `rebuilt` check holds the netlists written from the committed sizes equal to the committed ones.
 
@@ -110,6 +112,23 @@ Every ngspice run goes through one executor: a process pool over the cores, each
 
 The `--check` run in CI makes 62 ngspice runs (steps 2, 3 and 7).
 
+### Configurations
+
+Each variant is one configuration, configs/NAME.toml, and NAME names all that the tool writes for it: the top cell NAME_osc (which also holds the master devices in the sizes file), configs/NAME.sizes.toml, netlist/NAME and doc/prediction/NAME.md. A copied configuration therefore never writes over the files of the one it was copied from. A configuration without a sizes file starts the settle from the sizes of step 4, with the logic of the comparators and the latch taken from kohtrim/held.toml, which holds the drawn sizes of pwm800k.
+
+The configuration is checked whole when it is loaded, before any ngspice run. Every key must be one that a step reads. An unknown key fails with its name and section, and a missing key names a key of the same section that looks like a misspelling of it. The load also refuses what the cells cannot build, and names the limit and the value:
+
+| refused | because |
+|---|---|
+| timing.discharge_us not shorter than timing.charge_us | the I2 sink is built of at least two of the units that carry I1 |
+| load.ramp_ff, load.comparator_ff and load.wiring_ff at or above capacitor.total_pf | no room for the tiles |
+| design.level_v at or above thresholds.vh | a wrong dump level must step RAMP down at the peak |
+| a current of step 1 past its branch of budget.supply_ua by more than budget.branch_margin_pct | the reference current, the master current at the top code, the I1 leg with the steered I1, the steered I2 and the level stack |
+| the branches of budget.supply_ua above budget.supply_limit_ua | the branches could not all be met |
+| name not the file's name, or not a lower-case identifier | make takes the file's name as CONFIG, and NAME names cells |
+
+The key reference.current_ua went out of the configuration, because no step read it; the reference current follows from the period equation (5.115 uA for pwm800k).
+
 ### Results of the settle
 
 The settle starts from the sizes of step 4 at a period of about 1.29 us, mostly because the real ramp is about 6% larger than VH - VL. It ended at 18.94 um for the reference resistor segments, 2.95 um for the I2 sink units and 28.67 um for the tail resistor segments. Before the cascode the sink units were 3.11 um: the dump held NS near VDD during the charge, and the sink then came into the discharge with its drain high and carried about 5% more than its width ratio. The tiles are 6.75 um square, sized for the 2 pF less the 50 fF outside load, 150 fF for the comparator inputs on RAMP and the 64.7 fF of RAMP wiring that extraction gives in the drawn top (configs/pwm800k.toml, load). The tool's oscillator runs carry that wiring as one capacitor on RAMP. Before the top was drawn the tiles were 6.875 um, and the rerun of `make size` for the wiring changed only the tiles and the tail resistor segments (28.675 um, 5 nm longer).
@@ -123,7 +142,53 @@ The settle starts from the sizes of step 4 at a period of about 1.29 us, mostly 
 
 The ramp of the osc bench on these sizes runs from 0.530 to 1.739 V at tt (Whole oscillator, below).
 
-The predicted I1 lies within 0.1% of the simulated one at all three corners, I2 within 1.0%, and the rise and fall times within 2.9% and 7.7%, which is the overshoot of the loop delays that the hand values leave out. The predicted supply is 4.5 to 9% low because it leaves out the switching current of the comparators and the latch. The whole table is in doc/prediction.md.
+### Prediction table
+
+The hand values of step 7 sit beside schematic transients at tt, ff_bcs and ss_wcs. The rise and fall times run from one loop delay under VL to one loop delay over VH, with the delays of the budget (20 ns at VH, 4 ns at VL). The supply adds, to the steady branches, the charge that each comparator draws as RAMP crosses its threshold and the CLK load swung across the supply, once a cycle. Over about 1/(gm/ID) of input both sides of a pair conduct, so the load copy and the second mirror carry up to copy_units times the tail, for the time that RAMP takes to cross that range. This is 2 x 3 x 4 uA for 49 ns at VH (1.2 pC) and 2 x 2 x 38.5 uA for 7 ns at VL (1.1 pC). The comparator biases are copies of the master current, so the hand values scale them with the master current of the corner.
+
+| figure | tt before | tt | ff_bcs before | ff_bcs | ss_wcs before | ss_wcs |
+|---|---|---|---|---|---|---|
+| I1 | +0.1% | +0.1% | +0.1% | +0.1% | +0.0% | +0.0% |
+| I2 | +1.0% | +1.0% | +1.0% | +1.0% | +0.9% | +0.9% |
+| rise time | -2.6% | +3.3% | -2.9% | +4.3% | -2.4% | +2.6% |
+| fall time | -6.9% | -1.2% | -7.7% | -0.9% | -6.6% | -1.9% |
+| supply | -6.7% | -2.2% | -9.0% | -3.0% | -4.5% | -1.6% |
+
+The errors are those of `python -m kohtrim size configs/pwm800k.toml --check` on the committed sizes, before and after the two terms went in, and the table is in doc/prediction/pwm800k.md.
+
+The rest of the error was traced in schematic transients of 7 us at the same three corners, with a 0 V source in the supply of each block (scratch decks outside the tool).
+
+- The hand RAMP capacitance is 2.5% above the simulated one (2.000 against 1.950 pF at tt, from the slopes). The comparator inputs load RAMP with about 96 fF in the schematic, against 150 fF in load.comparator_ff. This is most of the rise error.
+- The effective delays, the overshoot over C/I, are 18.2 ns at VH and 3.2 ns at VL at tt, near the budgets. The comparators themselves switch the currents off 11.8 and 2.4 ns after the crossings, and the charge injected by the I2 switch makes up the rest. With the measured delays the fall would be 3.5% low.
+- Per cycle at tt, the comp_high copies draw 1.14 pC (1.2 by hand), the comp_low second mirror 1.07 pC (1.07 by hand), and the latch 0.76 pC, which is 230 fF over VDD, of which the hand values count the 100 fF of CLK. The kick of the comp_low boost tail (0.62 pC) and the crowbar current of the comparator output stages (0.69 pC) are left out.
+- The hand amplifier current is 0.59 uA high at tt, because the tables have no body effect and the vi_ref pair sits 1.45 V under its well.
+
+The variant pwm500k (below) shows the same picture at a longer period.
+
+### Variant pwm500k
+
+pwm500k is the first variant: 500 kHz from the same 2 pF and the same cells, with 1.84 us up and 0.16 us down, the 8% discharge of pwm800k. Its configuration is a copy of pwm800k's with the timing, the branch budgets and the supply limit restated for the lower currents (reference 4 uA, trim DAC 4 uA, I1 3 uA, steered I2 16 uA, level 2 uA, 60 uA in all). Step 1 gives 1.25 uA for I1, 14.375 uA for I2 (23 sink units again), 2.5 uA of master current and 3.197 uA of reference current into 178.3 kOhm.
+
+At 0.625 uA a unit the NMOS mirror units need three 10 um devices in series (2.62 um wide), where pwm800k has two. The master and the PMOS source stay single 10 um devices (3.12 um). The whole `make size CONFIG=pwm500k` ran with `--workers 4` on the 8 cores, starting without a sizes file:
+
+| step | ngspice runs | wall time (s) |
+|---|---|---|
+| 2, square law | 2 | 0.1 |
+| 3, gm/ID tables | 54 | 8.9 |
+| 5, settle (6 evaluations of least_squares, runs of 12.3 us) | 21 | 513.8 |
+| 7, prediction | 6 | 57.9 |
+| all | 83 | 580.7 |
+
+The settle ended at 18.805 um for the reference resistor segments (18 of them), 2.72 um for the sink units and 28.67 um for the tail resistor segments. A first run of the same command, before the overshoot and switching terms went into the hand values, ended on the same sizes.
+
+| figure at tt (schematic) | value | target |
+|---|---|---|
+| period | 2.0000 us | 2.0 us within 1% |
+| charge time (trough to peak) | 1.8399 us | 1.84 us within 1% |
+| discharge time (peak to trough) | 0.1601 us | 0.16 us within 1% |
+| supply | 35.98 uA | 60 uA |
+
+The hand values lie within 0.2% (I1) and 0.5% (I2) of the schematic, the rise within +2.3 to +3.5% and the fall within -0.1 to -0.7%, and the supply is 0.6 to 2.1% low (doc/prediction/pwm500k.md). pwm500k is neither drawn nor signed off. CI runs its check, `make size-check CONFIG=pwm500k` (62 ngspice runs, 62 s on 8 cores), which simulates the committed sizes at tt, ff_bcs and ss_wcs, and the unit tests hold its committed netlists equal to those written from its sizes file.
 
 ## Ramp core
 
