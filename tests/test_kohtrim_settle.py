@@ -125,30 +125,26 @@ def refined_from(committed):
     return found
 
 
-def test_missed_target_at_a_bound_names_the_bound_and_its_key(config, monkeypatch, tmp_path):
+def settle_on(config, monkeypatch, tmp_path, evaluate):
+    """The settle step of the tool with the oscillator runs replaced by a made-up oscillator."""
     committed = sizes_file.read(ROOT / "configs/pwm800k.sizes.toml")
-    # The charge time asks for 1.5 times the reference current, past the 20% margin of step 1.
-    evaluate = model(1.15 / 18.94 * 1.5, 0.1 * 2.95 / 18.94, 1.5 * 28.675)
     monkeypatch.setattr(tool, "passive_values", lambda *arguments: {"tt": None})
     monkeypatch.setattr(tool, "hand_period", lambda *arguments: 1.3)
     monkeypatch.setattr(tool, "write_netlists", lambda *arguments: [])
     monkeypatch.setattr(tool, "simulate", lambda config, steps, jobs, folder: dict(
         zip([job[0] for job in jobs], evaluate([job[3] for job in jobs]))))
+    return tool.settle_sizes(config, design.operating_point(config), refined_from(committed), committed, {}, None, tmp_path)
+
+
+def test_missed_target_at_a_bound_names_the_bound_and_its_key(config, monkeypatch, tmp_path):
+    # The charge time asks for 1.5 times the reference current, past the 20% margin of step 1.
     with pytest.raises(tool.CheckError, match=r"the settle missed period \(us\), charge time \(us\).* at tt against a bound: "
                                               r"vi_ref.resistor.l stopped at its lower bound 16.29 um: the reference current "
                                               r"may lie at most 20% above the 5.115 uA of step 1 \(budget.branch_margin_pct = 20\)$"):
-        tool.settle_sizes(config, design.operating_point(config), refined_from(committed), committed, {}, None, tmp_path)
+        settle_on(config, monkeypatch, tmp_path, model(1.15 / 18.94 * 1.5, 0.1 * 2.95 / 18.94, 1.5 * 28.675))
 
 
 def test_settle_within_its_bounds_passes(config, monkeypatch, tmp_path):
-    committed = sizes_file.read(ROOT / "configs/pwm800k.sizes.toml")
-    evaluate = model(1.15 / 18.94 * 1.05, 0.1 * 2.95 / 18.94, 1.5 * 28.675)
-    monkeypatch.setattr(tool, "passive_values", lambda *arguments: {"tt": None})
-    monkeypatch.setattr(tool, "hand_period", lambda *arguments: 1.3)
-    monkeypatch.setattr(tool, "write_netlists", lambda *arguments: [])
-    monkeypatch.setattr(tool, "simulate", lambda config, steps, jobs, folder: dict(
-        zip([job[0] for job in jobs], evaluate([job[3] for job in jobs]))))
-    final, figures = tool.settle_sizes(config, design.operating_point(config), refined_from(committed), committed, {}, None,
-                                       tmp_path)
+    final, figures = settle_on(config, monkeypatch, tmp_path, model(1.15 / 18.94 * 1.05, 0.1 * 2.95 / 18.94, 1.5 * 28.675))
     assert figures.charge_us == pytest.approx(1.15, rel=2e-3)
     assert final["vi_ref"]["resistor"]["l"] == pytest.approx(18.94 / 1.05, rel=3e-3)
