@@ -51,12 +51,12 @@ def main(argv=None):
 
 def committed_sizes(config, required):
     """The sizes file of the configuration; a new one has none until the first full sizing writes it."""
-    if config.sizes_path.is_file() or required:
-        if not config.sizes_path.is_file():
-            raise SizesError(f"sizes file {config.sizes_path} is missing; python -m kohtrim size "
-                             f"{tool.project_path(config.path)} (make size CONFIG={config.name}) sizes a new "
-                             f"configuration from step 4 and writes it")
+    if config.sizes_path.is_file():
         return sizes_file.read(config.sizes_path)
+    if required:
+        raise SizesError(f"sizes file {config.sizes_path} is missing; python -m kohtrim size "
+                         f"{tool.project_path(config.path)} (make size CONFIG={config.name}) sizes a new "
+                         f"configuration from step 4 and writes it")
     print(f"{config.sizes_path} is not written yet: the settle starts from the sizes of step 4 and the logic "
           f"sizes of {tool.project_path(tool.HELD)}")
     return {}

@@ -96,10 +96,8 @@ def groups(config, op):
     The I2 path below the switch carries the steered I2 at every code, so it is sized for the
     current of the top code; the bias stack carries one source unit.
     """
+    # The configuration refuses loads that leave the tiles nothing.
     tile = (op.capacitance - config.ramp_loads_ff * 1e-15) / config.tiles
-    if tile <= 0:
-        raise DesignError(f"the loads on RAMP, {config.ramp_loads_ff:g} fF with {config.wiring_load_ff:g} fF of wiring, "
-                          f"leave no capacitance for the tiles out of {config.capacitance_pf:g} pF")
     i2_top = op.i2 * code_factor(config, top_code(config))
     stack_current = op.i1 / PMOS_UNITS
     return [

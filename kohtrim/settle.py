@@ -41,15 +41,14 @@ def bounds(config, op, start, figures):
     amplifier = figures.branches_ua["amplifier"]
     amplifier_budget = config.supply_budget["vi_ref_amplifier"]
     step1 = f"the {wanted:.3f} uA of step 1 (budget.branch_margin_pct = {margin_pct:g})"
+    units = f", a range that the tool sets; its {op.sink_units} units come from timing.charge_us and timing.discharge_us"
     return [
         Bound(start[0] * reference / (margin * wanted), start[0] * reference * margin / wanted,
               f"the reference current may lie at most {margin_pct:g}% above {step1}",
               f"the reference current may lie at most {margin_pct:g}% below {step1}"),
         Bound(start[1] / SINK_RANGE, start[1] * SINK_RANGE,
-              f"the sink may be {SINK_RANGE:g} times narrower than its step 4 width, a range that the tool sets; "
-              f"its {op.sink_units} units come from timing.charge_us and timing.discharge_us",
-              f"the sink may be {SINK_RANGE:g} times wider than its step 4 width, a range that the tool sets; "
-              f"its {op.sink_units} units come from timing.charge_us and timing.discharge_us"),
+              f"the sink may be {SINK_RANGE:g} times narrower than its step 4 width{units}",
+              f"the sink may be {SINK_RANGE:g} times wider than its step 4 width{units}"),
         Bound(start[2] * amplifier / amplifier_budget, start[2] * TAIL_RANGE,
               f"the amplifier current may not pass budget.supply_ua.vi_ref_amplifier ({amplifier_budget:g} uA)",
               f"the tail resistor may be {TAIL_RANGE:g} times its step 4 length, a range that the tool sets, "

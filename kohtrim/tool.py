@@ -287,23 +287,23 @@ def missed(rows):
 
 
 # STEP 5
-def longest_period(config, predicted_us):
-    """The longest period that a run must hold: the hand value or the target, whichever is longer, and
-    the error that prediction.tolerance_pct allows the hand value."""
-    return max(predicted_us, config.period_us) * (1 + config.prediction_tolerance_pct / 100)
-
-
-def hand_period(config, op, sizes, found, values, corner):
+def hand_values(config, op, sizes, found, values, corner):
+    """The prediction of one corner, from the gm/ID tables of its process and its passive values."""
     process = config.corner(corner).process
     kit = config.kit
-    hand = prediction.predict(config, op, sizes, {model: found[(model, process)] for model in (kit.nmos, kit.pmos)}, values)
-    return hand["charge_us"] + hand["discharge_us"]
+    return prediction.predict(config, op, sizes, {model: found[(model, process)] for model in (kit.nmos, kit.pmos)}, values)
+
+
+def longest_period(config, hand):
+    """The longest period that a run must hold: the hand period or the target, whichever is longer, and
+    the error that prediction.tolerance_pct allows the hand value."""
+    return max(hand["charge_us"] + hand["discharge_us"], config.period_us) * (1 + config.prediction_tolerance_pct / 100)
 
 
 def settle_sizes(config, op, refined, committed, found, steps, build):
     start = compose(config, op, refined, committed)
     values = passive_values(config, steps, start, ["tt"])["tt"]
-    longest = longest_period(config, hand_period(config, op, start, found, values, "tt"))
+    longest = longest_period(config, hand_values(config, op, start, found, values, "tt"))
     print(f"settle transients hold periods of up to {longest:.3f} us ({oscillator.stop_us(longest):.3g} us long)")
     counter = itertools.count(1)
 
@@ -371,14 +371,8 @@ def branch_rows(config, figures):
 def predict(config, op, sizes, found, steps, netlists):
     corners = config.prediction_corners
     values = passive_values(config, steps, sizes, corners)
-    kit = config.kit
-    predicted = {}
-    for name in corners:
-        process = config.corner(name).process
-        predicted[name] = prediction.predict(config, op, sizes, {model: found[(model, process)] for model in (kit.nmos, kit.pmos)},
-                                             values[name])
-    jobs = [(name, name, netlists, sizes,
-             longest_period(config, predicted[name]["charge_us"] + predicted[name]["discharge_us"])) for name in corners]
+    predicted = {name: hand_values(config, op, sizes, found, values[name], name) for name in corners}
+    jobs = [(name, name, netlists, sizes, longest_period(config, predicted[name])) for name in corners]
     figures = simulate(config, steps, jobs, "prediction")
     rows = prediction.rows(predicted, figures, corners)
     text = prediction.markdown(rows, corners, "")

@@ -150,8 +150,9 @@ def test_netlist_holds_the_probed_stack_part(tmp_path):
 @pytest.mark.parametrize("predicted, longest", [(2.4, 2.5 * 1.25), (2.6, 2.6 * 1.25)])
 def test_transient_of_the_variant_follows_its_period(tmp_path, predicted, longest):
     config = config_file.load(variant(tmp_path))
-    assert tool.longest_period(config, predicted) == pytest.approx(longest)
-    assert oscillator.stop_us(tool.longest_period(config, predicted)) == pytest.approx(0.3 + 4.6 * longest)
+    hand = {"charge_us": predicted * 0.92, "discharge_us": predicted * 0.08}
+    assert tool.longest_period(config, hand) == pytest.approx(longest)
+    assert oscillator.stop_us(tool.longest_period(config, hand)) == pytest.approx(0.3 + 4.6 * longest)
 
 
 # WHAT RUNS BEFORE THE FIRST NGSPICE RUN

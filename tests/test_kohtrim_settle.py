@@ -129,7 +129,7 @@ def settle_on(config, monkeypatch, tmp_path, evaluate):
     """The settle step of the tool with the oscillator runs replaced by a made-up oscillator."""
     committed = sizes_file.read(ROOT / "configs/pwm800k.sizes.toml")
     monkeypatch.setattr(tool, "passive_values", lambda *arguments: {"tt": None})
-    monkeypatch.setattr(tool, "hand_period", lambda *arguments: 1.3)
+    monkeypatch.setattr(tool, "hand_values", lambda *arguments: {"charge_us": 1.2, "discharge_us": 0.1})
     monkeypatch.setattr(tool, "write_netlists", lambda *arguments: [])
     monkeypatch.setattr(tool, "simulate", lambda config, steps, jobs, folder: dict(
         zip([job[0] for job in jobs], evaluate([job[3] for job in jobs]))))
