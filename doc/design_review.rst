@@ -26,7 +26,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
      - serious
      - The amplifier tail is fed from its own rppd resistor to VDD. A power-up bench starts every node at 0 V, and a nodeset operating point looks for a second solution.
-     - In part. The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD, and the drawn vi_ref keeps it. The row ``vi_ref_powerup`` (``benches/vi_ref.sp``) ramps VDD and VL together from 0 V in 1 us with every node at 0 V (uic) on the extracted cell, and the reference current reaches its operating point within 2% at all seven corners. This run cannot find a second solution, because PB starts at 0 V and turns the PMOS devices on, so a tail biased from the reference would start as well. The nodeset search and the power-up of the top cell stay listed in ``signoff/pending`` as ``open:bench:powerup``.
+     - The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD, and the drawn vi_ref keeps it. The row ``vi_ref_powerup`` (``benches/vi_ref.sp``) powers the extracted cell up from 0 V. On the extracted top at all seven corners, the powerup bench (``benches/powerup.sp``) ramps VDD, VH and VL together from 0 V in 1 us with every node at 0 V, and its rows ``powerup_reference``, ``powerup_clk`` and ``powerup_cycle`` hold the reference within 2% by 2 us, CLK risen and fallen by 5 us and the first cycle inside the ramp limits by 6 us. The row ``powerup_second_solution`` (``benches/nodeset.sp``) compares an operating point nodeset to zero current with the default one. That search alone missed the zero-current state of a planted self-biased vi_ref (``tests/faults/vi_ref_self_biased.patch``), so the row ``powerup_zero_start`` (``benches/zero_start.sp``) holds the reference at zero current in an operating point and releases it; the planted netlist stays at zero there. ``tests/test_startup.py`` runs both benches on the clean and the planted schematic, the nodeset case as a listed miss. The 1 ms power-up ran once outside CI (doc/design.md, Top cell, Slow power-up); the crossings at -40 C and 125 C stay listed in ``open:study:corner_crossings``.
    * - R4
      - The discharge-end delay lengthens the period 12.5 times over, so slow comparators push the slow corner past code 31.
      - serious
@@ -41,7 +41,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - RST pulled RAMP to 0 V, so the first charge ran to 1.74 us and the state of the switches with S and R both high was undefined.
      - moderate
      - The I1 switch is driven from Q and the I2 switch from QB, so with S and R both high under RST both switches are off and RAMP stays near VL.
-     - The rs_latch rows in ``signoff/pwm800k.toml`` (``benches/rs_latch.sp``): both drives off with S and R high under RST, RST asserted mid-charge and mid-discharge, and release into a charge. The first-cycle figure comes with the osc bench (stage 5).
+     - The rs_latch rows in ``signoff/pwm800k.toml`` (``benches/rs_latch.sp``): both drives off with S and R high under RST, RST asserted mid-charge and mid-discharge, and release into a charge. On the extracted top the osc bench holds RST for 2 us from mid-charge and from mid-discharge at every corner, and the rows ``rst_settle``, ``rst_edges``, ``rst_switches_off``, ``rst_ramp_under_vl``, ``rst_ramp_depth`` and ``rst_supply`` hold RAMP at VL with both switches off; the stretch row ``first_cycle`` takes the longer first cycle after the two releases, 1.05 to 1.52 us untrimmed. ``tests/test_kohtrim_osc.py`` holds the hold figures on made-up runs.
    * - R7
      - At ss_wcs and 125 C the comparators are 30 to 40% slower, and the ramp reaches the upper limit, but the crossing list paired slow only with cold.
      - moderate
@@ -144,6 +144,24 @@ Four findings of the review of the change that followed the first whole oscillat
      - serious
      - The level is made inside ramp_core from a source unit, never from the VH port, and the dump is a PMOS with its well on its own source, sized for the I2 of code 31.
      - The rows ramp_core_dump_level_code0, ramp_core_dump_level_code31 and ramp_core_dump_drop (at most 50 mV at code 31), and the crossing runs of the step bench at ss_wcs at 3.0 V, 3.6 V, -40 C and 125 C in doc/design.md (I2 path).
+
+Found with the power-up benches
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The operating point with the follower gate, FB and PB nodeset to zero current converged to the normal solution on a planted vi_ref whose amplifier tail copies the PB diodes, although that netlist stays at zero current for 3 us once released from there. The nodeset search of R3 alone therefore cannot show that no second solution exists.
+     - serious
+     - The zero_start bench holds the follower gate and FB at 0 V and PB at VDD in the operating point of a transient and releases them, and its row needs the reference back within 2% by 2 us. The nodeset row stays as the plan has it.
+     - The row ``powerup_zero_start`` on the extracted top at every corner (0.09 to 0.11 us). ``tests/test_startup.py`` runs both benches on the schematic with ``tests/faults/vi_ref_self_biased.patch``: the zero_start run stays at zero, and the nodeset case is a listed miss.
 
 Found while sizing
 ------------------

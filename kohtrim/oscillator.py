@@ -167,9 +167,11 @@ def charge_times(troughs, peaks):
     return charges
 
 
-def cycles(time, ramp, middle, settle_s):
-    rising = [moment for moment in crossings(time, ramp, middle, True) if moment > settle_s]
-    falling = [moment for moment in crossings(time, ramp, middle, False) if moment > settle_s]
+def cycles(time, ramp, middle, settle_s, end_s=None):
+    """Whole cycles between settle_s and end_s (the end of the waveform by default)."""
+    end_s = time[-1] if end_s is None else end_s
+    rising = [moment for moment in crossings(time, ramp, middle, True) if settle_s < moment < end_s]
+    falling = [moment for moment in crossings(time, ramp, middle, False) if settle_s < moment < end_s]
     if len(rising) < 2:
         raise MeasureError(f"RAMP crosses {middle:.3f} V upward {len(rising)} times after release; no whole cycle")
     peaks, troughs = [], []

@@ -65,9 +65,11 @@ def columns(cycles, stop_ns=STOP_NS):
     rst = sample([(0, VDD), (RELEASE_NS - 1, VDD), (RELEASE_NS + 1, 0.0)], times)
     clk = [0.0 if moment < RELEASE_NS else VDD - value for moment, value in zip(times, dis)]
     supply = [-(CHARGE_UA + (DISCHARGE_UA - CHARGE_UA) * value / VDD) * 1e-6 for value in dis]
+    chgb = [VDD - value for value in clk]
     levels = {"v(vdd)": VDD, "v(vh)": VH, "v(vl)": VL}
     return {"time": [moment * 1e-9 for moment in times], "v(ramp)": ramp, "v(clk)": clk, "v(xosc.dis)": dis,
-            "i(vdd)": supply, **{name: [level] * len(times) for name, level in levels.items()}, "v(rst)": rst}
+            "v(xosc.chgb)": chgb, "i(vdd)": supply, **{name: [level] * len(times) for name, level in levels.items()},
+            "v(rst)": rst}
 
 
 def write_raw(path, vectors):
@@ -275,3 +277,200 @@ def test_command_without_a_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "kohtrim.osc", "--limits", str(LIMITS)], capture_output=True,
                             text=True, cwd=ROOT, env=environment)
     assert result.returncode == 2 and result.stdout == ""
+
+
+# RUNS HELD BY RST
+HELD_UA = 45.0
+LEVEL = VL - 0.05
+
+
+@dataclass(frozen=True)
+class Segment:
+    """RAMP runs linearly to ramp over ns; the logic levels and the supply hold for the whole segment."""
+    ns: int
+    ramp: float
+    dis: float = 0.0
+    chgb: float = VDD
+    clk: float = 0.0
+    rst: float = 0.0
+    supply_ua: float = HELD_UA
+
+
+def charge(ns, to):
+    return Segment(ns, to, chgb=0.0, clk=VDD, supply_ua=CHARGE_UA)
+
+
+def discharge(ns, to):
+    return Segment(ns, to, dis=VDD, supply_ua=DISCHARGE_UA)
+
+
+def cycle(charge_ns=1150, discharge_ns=100, peak=1.74, trough=0.55):
+    return [charge(charge_ns, peak), discharge(discharge_ns, trough)]
+
+
+def hold(settle_ns=40, level=LEVEL, ns=2000, supply_ua=HELD_UA, inside=()):
+    """RST high: RAMP falls to level with DIS high, then both switch drives stay off; inside holds
+    segments of the held part, with their own logic levels."""
+    settle = Segment(settle_ns, level, dis=VDD, rst=VDD, supply_ua=DISCHARGE_UA)
+    spent = sum(segment.ns for segment in inside)
+    held = Segment(ns - settle_ns - spent, level, rst=VDD, supply_ua=supply_ua)
+    return [settle, *[replace(segment, rst=VDD) for segment in inside], held]
+
+
+def held_run(tmp_path, *parts, meas_us=1.25):
+    """A run from 200 ns of RST at 0.55 V through the parts, each a segment or a list of them."""
+    segments = [Segment(RELEASE_NS, 0.55, rst=VDD)]
+    for part in parts:
+        segments += part if isinstance(part, list) else [part]
+    names = ("ramp", "dis", "chgb", "clk", "rst", "supply_ua")
+    points = {name: [(0, getattr(segments[0], name) if name != "ramp" else 0.55)] for name in names}
+    moment = 0
+    for before, segment in zip([None, *segments], segments):
+        for name in names[1:]:
+            if before is not None and getattr(before, name) != getattr(segment, name):
+                points[name] += [(moment - 1, getattr(before, name)), (moment + 1, getattr(segment, name))]
+        moment += segment.ns
+        points["ramp"].append((moment, segment.ramp))
+    for name in names[1:]:
+        points[name].append((moment, getattr(segments[-1], name)))
+    times = list(range(moment + 1))
+    values = {name: sample(corners, times) for name, corners in points.items()}
+    vectors = {"time": [value * 1e-9 for value in times], "v(ramp)": values["ramp"], "v(clk)": values["clk"],
+               "v(xosc.dis)": values["dis"], "v(xosc.chgb)": values["chgb"],
+               "i(vdd)": [-value * 1e-6 for value in values["supply_ua"]],
+               **{name: [level] * len(times) for name, level in (("v(vdd)", VDD), ("v(vh)", VH), ("v(vl)", VL))},
+               "v(rst)": values["rst"]}
+    write_raw(tmp_path / osc.RAW, vectors)
+    (tmp_path / osc.MEASURED).write_text(f"period_meas_us = {meas_us}\n")
+    return osc.read_run(tmp_path)
+
+
+def bench_like(tmp_path, first=None, second=None, after_first=(), after_second=()):
+    """The shape of the osc bench: a hold 450 ns into the first charge, three cycles, a hold 35 ns into
+    the fourth discharge, then two cycles."""
+    first, second = first or hold(), second or hold()
+    return held_run(tmp_path, charge(450, 1.0), first, *(after_first or [cycle()] * 3), charge(1150, 1.74),
+                    discharge(35, 1.3), second, *(after_second or [cycle()] * 2), charge(700, 1.3))
+
+
+def test_hold_figures_by_hand(tmp_path):
+    figures = osc.figures(bench_like(tmp_path, hold(settle_ns=40), hold(settle_ns=30, level=VL - 0.045)), SPAN)
+    assert figures["rst_holds"] == 2
+    assert figures["rst_settle_us"] == pytest.approx(0.040, abs=1e-6)
+    assert figures["rst_edges"] == 0
+    assert figures["rst_switches_off"] == 1
+    assert figures["rst_below_vl_least_mv"] == pytest.approx(45, rel=1e-6)
+    assert figures["rst_below_vl_most_mv"] == pytest.approx(50, rel=1e-6)
+    assert figures["rst_supply_ua"] == pytest.approx(HELD_UA, rel=1e-6)
+    assert figures["first_cycle_us"] == pytest.approx(1.25, rel=1e-4)
+    assert figures["period_us"] == pytest.approx(1.25, rel=1e-4)
+    assert figures["period_intervals"] == 3
+
+
+@pytest.mark.parametrize("field, first, second, figure, expected", [
+    ("settle_ns", 40, 60, "rst_settle_us", 0.060),
+    ("settle_ns", 60, 40, "rst_settle_us", 0.060),
+    ("supply_ua", 45.0, 48.0, "rst_supply_ua", 48.0),
+    ("supply_ua", 48.0, 45.0, "rst_supply_ua", 48.0),
+    ("level", VL - 0.04, VL - 0.06, "rst_below_vl_least_mv", 40),
+    ("level", VL - 0.06, VL - 0.04, "rst_below_vl_least_mv", 40),
+    ("level", VL - 0.04, VL - 0.06, "rst_below_vl_most_mv", 60),
+    ("level", VL - 0.06, VL - 0.04, "rst_below_vl_most_mv", 60),
+])
+def test_worst_of_two_holds_in_either_order(tmp_path, field, first, second, figure, expected):
+    figures = osc.figures(bench_like(tmp_path, hold(**{field: first}), hold(**{field: second})), SPAN)
+    assert figures[figure] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow_after", ["first", "second"])
+def test_first_cycle_is_the_longest_after_any_hold(tmp_path, slow_after):
+    slow = [cycle(charge_ns=1300)] + [cycle()] * 2
+    parts = {"after_first": slow} if slow_after == "first" else {"after_second": slow[:2]}
+    assert osc.figures(bench_like(tmp_path, **parts), SPAN)["first_cycle_us"] == pytest.approx(1.40, rel=1e-4)
+
+
+def test_held_level_above_vl_is_a_negative_margin(tmp_path):
+    figures = osc.figures(bench_like(tmp_path, second=hold(level=VL + 0.002)), SPAN)
+    assert figures["rst_below_vl_least_mv"] == pytest.approx(-2, rel=1e-6)
+
+
+def test_dis_pulse_under_rst_is_two_edges(tmp_path):
+    pulse = [Segment(300, LEVEL), Segment(20, LEVEL, dis=VDD)]
+    figures = osc.figures(bench_like(tmp_path, hold(inside=pulse)), SPAN)
+    assert figures["rst_edges"] == 2
+    assert figures["rst_switches_off"] == 0
+
+
+@pytest.mark.parametrize("chgb, switches_off", [(0.9 * VDD - 0.01, 0), (0.9 * VDD + 0.01, 1)])
+def test_chgb_dip_past_a_tenth_of_vdd_turns_the_switch_on(tmp_path, chgb, switches_off):
+    dip = [Segment(300, LEVEL), Segment(20, LEVEL, chgb=chgb)]
+    figures = osc.figures(bench_like(tmp_path, second=hold(inside=dip)), SPAN)
+    assert figures["rst_edges"] == 0
+    assert figures["rst_switches_off"] == switches_off
+
+
+@pytest.mark.parametrize("dis, switches_off", [(0.1 * VDD + 0.01, 0), (0.1 * VDD - 0.01, 1)])
+def test_dis_rise_past_a_tenth_of_vdd_turns_the_switch_on(tmp_path, dis, switches_off):
+    bump = [Segment(300, LEVEL), Segment(20, LEVEL, dis=dis)]
+    assert osc.figures(bench_like(tmp_path, hold(inside=bump)), SPAN)["rst_switches_off"] == switches_off
+
+
+@pytest.mark.parametrize("more_after", ["first", "second"])
+def test_cycle_figures_come_from_the_window_with_most_cycles(tmp_path, more_after):
+    long, short = [cycle(discharge_ns=120)] * 3, [cycle(discharge_ns=100)] * 2
+    parts = {"after_first": long, "after_second": short} if more_after == "first" else \
+        {"after_first": [cycle(discharge_ns=100)] * 2, "after_second": [cycle(discharge_ns=120)] * 4}
+    assert osc.figures(bench_like(tmp_path, **parts), SPAN)["discharge_us"] == pytest.approx(0.12, rel=1e-4)
+
+
+def test_equal_windows_take_the_earlier(tmp_path):
+    parts = {"after_first": [cycle(discharge_ns=120)] * 3, "after_second": [cycle(discharge_ns=100)] * 3}
+    assert osc.figures(bench_like(tmp_path, **parts), SPAN)["discharge_us"] == pytest.approx(0.12, rel=1e-4)
+
+
+def test_run_without_holds_prints_no_hold_figures(tmp_path):
+    figures = figures_of(tmp_path)
+    assert not [name for name in figures if name.startswith("rst_")]
+
+
+def test_hold_where_dis_never_falls_fails(tmp_path):
+    stuck = [Segment(40, 1.0, dis=VDD, rst=VDD, supply_ua=DISCHARGE_UA),
+             Segment(1960, 1.0, dis=VDD, rst=VDD, supply_ua=DISCHARGE_UA)]
+    with pytest.raises(MeasureError, match="DIS does not fall"):
+        osc.figures(bench_like(tmp_path, second=stuck), SPAN)
+
+
+def test_hold_that_ends_as_dis_falls_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no held state"):
+        osc.figures(bench_like(tmp_path, second=hold(settle_ns=1985)), SPAN)
+
+
+def test_hold_still_on_at_the_end_fails(tmp_path):
+    run = held_run(tmp_path, *[cycle()] * 3, hold())
+    with pytest.raises(MeasureError, match="still high at the end"):
+        osc.figures(run, SPAN)
+
+
+def test_run_that_starts_released_fails(tmp_path):
+    folder_of(tmp_path)
+    path = tmp_path / osc.RAW
+    lines = path.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    start = lines.index("Values:") + 1
+    lines[start + count - 1] = "\t0.000000000000000e+00"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="RST starts low"):
+        osc.read_run(tmp_path)
+
+
+def test_missing_chgb_vector_fails(tmp_path):
+    with pytest.raises(MeasureError, match=r"no vector v\(xosc.chgb\)"):
+        osc.read_run(folder_of(tmp_path, drop="v(xosc.chgb)"))
+
+
+def test_command_prints_the_hold_figures(tmp_path, capsys):
+    bench_like(tmp_path)
+    assert osc.main([str(tmp_path), "--limits", str(LIMITS)]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert {"rst_settle_us", "rst_edges", "rst_switches_off", "rst_below_vl_least_mv", "rst_below_vl_most_mv",
+            "rst_supply_ua"} <= set(names)

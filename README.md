@@ -38,11 +38,11 @@ Run the unit tests and the whole sign-off:
 
 `WORKERS=N` caps the ngspice runs of both the sizing tool and signoff, for example `make check WORKERS=2`. Without it both take every core that the process may run on, so `taskset -c 0,1 make check` caps them as well.
 
-The osc bench runs the whole oscillator from RST and leaves its raw waveform in the run folder. Its figures, the period from the rising crossings of RAMP beside the .meas period of the same run, and a picture of RAMP, CLK and DIS (osc.png) come from
+The osc bench runs the whole oscillator from RST, holds it under RST for 2 us mid-charge and again mid-discharge, and leaves its raw waveform in the run folder. Its figures, the period from the rising crossings of RAMP beside the .meas period of the same run, the held state and the first cycle after each release, and a picture of RAMP, CLK and DIS (osc.png) come from
 
     python3 -m kohtrim.osc RUN_FOLDER --limits signoff/pwm800k.limits.toml
 
-which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR. After `make check` the picture of each corner lies in build/signoff/pwm800k/spec/osc/CORNER/osc.png.
+which signoff runs after each run of the deck, with the run folder in $SIGNOFF_DIR. After `make check` the picture of each corner lies in build/signoff/pwm800k/spec/osc/CORNER/osc.png. The powerup bench starts the block from 0 V on every node, and the zero_start bench releases its reference from zero current; `python3 -m kohtrim.powerup RUN_FOLDER --limits signoff/pwm800k.limits.toml` and `python3 -m kohtrim.powerup RUN_FOLDER --held` read their runs in the same way.
 
 To size again after a change of the configuration or the tool, run `make size` (outside CI, a few minutes on 8 cores). It adds the SciPy settle of the whole oscillator at tt and rewrites configs/pwm800k.sizes.toml, the netlists in netlist/pwm800k and doc/prediction/pwm800k.md, which are then committed together. `python -m kohtrim netlist configs/pwm800k.toml` writes the netlists alone from the sizes file. The tiles are sized for the RAMP wiring of the extracted top (load.wiring_ff in the configuration), which is read from the extracted netlist of a sign-off run with
 

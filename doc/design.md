@@ -241,6 +241,8 @@ At tt the schematic oscillator draws 51.8 uA (58.1 uA at ff_bcs), within the 80 
 
 The tool's oscillator transients use Gear integration with reltol 1e-4. With the default trapezoidal steps, two of the first settles stopped with "timestep too small" where the latch switches. In a probe outside the project, 24 transients with perturbed sizes stopped 5 times with Gear steps alone and never with Gear and reltol 1e-4.
 
+The tool's runs and the cell benches keep a 0.5 ns maximum step. The benches of the extracted top (osc, powerup, zero_start) take 1 ns, which ran the osc bench of 3.4 us at tt 2.7 times faster with every figure within 0.01% of the period and 0.5 ns of the discharge time. At 2 ns three runs stopped with "timestep too small" at the end of a discharge (the osc bench at tt and ff_bcs, the power-up at ff_bcs), at the same moment with itl4 = 100 and with maxord = 2, and all three ran through at 1 ns. On the extracted top at tt the osc bench at 0.5 ns gives the figures of the 1 ns run within 0.01% of the period, 0.4 ns of the discharge time and first cycle, 0.2 mV of the ramp and 0.1 mV of the held RAMP (runs outside CI on the sign-off netlists of this change).
+
 ## Layout
 
 `klayout -zz -r layout/devices.py` writes one static copy of the kit's nmosHV, pmosHV, rppd (with its bends) and cmim PCells for every size in the netlists that the tool writes to build/netlist/pwm800k, plus the ptap1 and ntap1 tiles of the guard rings, to build/devices/devices.gds. One gdstk script for each cell places these devices and writes build/gds/CELL.gds. rs_latch, ramp_core, cap_array and vi_ref are drawn by scripts of their own in layout/, both comparators by the shared builder layout/comparator.py from the floorplans in layout/comp_high.py and layout/comp_low.py, and the top cell by layout/top.py from the six cell layouts (Top cell). Sizes are read from those netlists, so a change of the sizes file needs no edit of the scripts. `make pwm800k` runs all of them.
@@ -427,7 +429,9 @@ Cold, as the plan's headroom table asks, sink, cascode and switch keep 0.158 V a
 
 ## Whole oscillator
 
-The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high until 0.2 us while an ideal switch in the bench holds RAMP 20 mV under VL, as in the oscillator runs of the sizing tool, and the transient runs to 3.4 us with Gear steps, reltol 1e-4 and a 0.5 ns maximum step. The deck measures the period between the second and third rising edges of CLK at VDD/2 and writes RAMP, CLK, DIS, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder.
+The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high from the operating point, in which an initial condition holds RAMP 20 mV under VL, and falls at 0.2 us. It rises again 450 ns into the first charge and stays high for 2 us. After the second release the oscillator runs freely until the first discharge after 6 us, and 35 ns into that discharge RST is held high for another 2 us. The run stops 2.6 us after the last release, at 11.4 us at tt. The transient uses Gear steps, reltol 1e-4 and a 1 ns maximum step (Simulation settings). The deck measures the period between the second and third rising edges of CLK at VDD/2 after the first hold and writes RAMP, CLK, DIS, CHGB, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder, with the holds shaded.
+
+The cycle figures come from the stretch after a release that holds the most rising crossings of RAMP, which is the one between the two holds. Each hold figure is the worse of the two holds, and first_cycle_us is the longer of the two first cycles.
 
 | figure | taken as |
 |---|---|
@@ -439,6 +443,11 @@ The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on R
 | supply_ua | VDD current averaged from the first to the last rising crossing |
 | step_mv | largest rise of RAMP within 5 ns after DIS crosses VDD/2 upward |
 | first_cycle_us | RST falling to the trough of the first discharge whose peak lies within VH to VL + 1.242 V and whose trough lies within VH - 1.242 V to VL |
+| rst_settle_us | RST rising to DIS falling through VDD/2, the end of the discharge under RST |
+| rst_edges | DIS and CHGB crossings of VDD/2 from that DIS edge to the release |
+| rst_switches_off | 1 when DIS stays under VDD/10 and CHGB over 0.9 VDD in the held state, from 20 ns after that DIS edge to 2 ns before the release |
+| rst_below_vl_least_mv, rst_below_vl_most_mv | VL less the highest and less the lowest RAMP in the held state |
+| rst_supply_ua | VDD current averaged over the held state |
 
 The 1.242 V is read from the ramp_pp row of the limits. Before the top cell was laid out, signoff held ramp_pp, discharge_time and supply_current on its schematic, which takes the schematic of every cell. They are now held on the extracted top (Top cell). At the fixed nominal master current the period at ss_wcs and ff_wcs is 1.49 us, so their runs hold two rising crossings and one interval, and the only charge time ends at the peak after the last crossing.
 
@@ -555,6 +564,53 @@ ramp_pp, discharge_time and supply_current are met at every corner on the extrac
 At sf the operating point of the extracted top ended in NaN after gmin stepping, source stepping and the transient fallback. The bench now sets rshunt to 1e12 Ohm, which lets gmin stepping finish; at the other six corners every figure above agrees with a run without it to the fourth digit.
 
 The planted fault ramp_input_open starts the RAMP trunk at the run from ramp_core instead of at comp_low, so comp_low's RAMP input is left on a stack of its own. LVS of the top fails on it in the faults check of the sign-off run, and `tests/test_top.py` checks that the patch removes only the lower end of the trunk.
+
+### RST on the whole block
+
+RST is a third input of the NOR that drives Q. Asserted mid-charge, it turns the I1 switch off and the I2 switch on, RAMP falls to VL, comp_low asserts S, and QB and with it DIS fall, so both switches stay off with RAMP just under VL. Asserted mid-discharge, the discharge goes on to VL and stops there in the same way. The osc bench holds RST for 2 us in both cases. On the extracted top, from the sign-off netlists of this change (`signoff sim signoff/pwm800k.toml osc -j 8`, 1 ns step):
+
+| figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
+|---|---|---|---|---|---|---|---|---|
+| RST to the end of the discharge (ns) | 61.2 | 79.7 | 44.4 | 45.1 | 79.0 | 61.4 | 61.1 | 130 |
+| DIS and CHGB edges while held | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| both switches off while held | yes | yes | yes | yes | yes | yes | yes | |
+| held RAMP under VL (mV) | 46.7 to 48.6 | 44.6 to 46.7 | 49.3 to 51.0 | 55.5 to 57.0 | 39.6 to 42.0 | 47.5 to 49.3 | 46.0 to 47.9 | 0 to 92 |
+| supply while held (uA) | 48.5 | 44.0 | 54.0 | 53.7 | 44.3 | 48.5 | 48.5 | 80 |
+| first cycle after the release (us) | 1.277 | 1.523 | 1.054 | 1.064 | 1.511 | 1.278 | 1.276 | 2 |
+| untrimmed period (us) | 1.2639 | 1.5079 | 1.0417 | 1.0507 | 1.4968 | 1.2646 | 1.2633 | |
+| ramp peak-to-peak (V) | 1.2228 | 1.2194 | 1.2272 | 1.2350 | 1.2132 | 1.2238 | 1.2220 | 1.058 to 1.242 |
+| discharge time (us) | 0.1065 | 0.1263 | 0.0886 | 0.0903 | 0.1253 | 0.1071 | 0.1063 | 0.13 |
+| supply (uA) | 52.4 | 47.2 | 58.8 | 58.3 | 47.7 | 52.4 | 52.4 | 80 |
+
+RAMP stops where a normal discharge stops, 40 to 57 mV under VL, and drifts by about 2 mV over the 2 us. The bound of 92 mV is the room that the ramp row leaves under VL (VH less 1.242 V), so the first charge after the release starts inside the trough window and the first cycle is a normal one. It is 12 to 15 ns (0.9 to 1.2%) longer than the settled period, which we did not trace; the held level lies 1 to 3 mV above the trough of a running cycle at tt, so it does not explain it. While held, the block draws 3.2 to 4.8 uA less than when it runs. The figures of the running oscillator agree with those of the bench before the holds (Extracted top at the seven corners) within 0.05% of the period and 0.6 ns of the discharge time.
+
+### Power-up
+
+The powerup bench (benches/powerup.sp) ramps VDD, VH and VL together from 0 V in 1 us, with RST low and every node at 0 V (uic), and runs to 7 us. `python3 -m kohtrim.powerup` compares FB, the top of the reference resistor, with its value in an operating point at full supply, finds the first two CLK edges after VDD has reached 3.3 V and the end of the first cycle whose peak and trough lie inside the ramp limits. The nodeset bench solves one operating point of two copies of the block, one from the default start and one with the follower gate and FB nodeset to 0 V and PB to VDD, and prints the ratio of their FB. The zero_start bench holds the same three nodes at zero current in the operating point of a transient with RST high and releases them.
+
+| figure, from the start of the ramp | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bound |
+|---|---|---|---|---|---|---|---|---|
+| reference within 2% for good (us) | 0.977 | 0.976 | 0.976 | 0.977 | 0.976 | 0.976 | 0.977 | 2 |
+| CLK has risen and fallen (us) | 3.558 | 4.038 | 3.115 | 3.229 | 3.899 | 3.567 | 3.551 | 5 |
+| first cycle inside the ramp limits (us) | 3.664 | 4.165 | 3.203 | 3.319 | 4.024 | 3.674 | 3.658 | 6 |
+| nodeset FB against the default FB | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 0.99 to 1.01 |
+| reference released from zero current (us) | 0.100 | 0.114 | 0.088 | 0.095 | 0.104 | 0.100 | 0.101 | 2 |
+
+The reference is up as soon as the supply is. The loop is slower to start. CLK follows VDD up in the charge state, and 31 to 116 ns after VDD passes 1.65 V the latch resets, so CLK carries one pulse before VDD reaches 2.1 V. Then RAMP is below VL, so S is high and QB low, and Q can stay low with RST low only while R is high. CLK stays low until 1.77 to 2.13 us, with both switches off and RAMP at about 0.1 V, so comp_high holds R for about 1 us after the supply is up. We did not trace why. The first charge then runs from 0.1 V and takes about 1.4 times a normal one, and the first cycle inside the limits ends at 3.2 to 4.2 us. The bounds of 5 and 6 us are four and about five trimmed periods, and a stalled start misses them.
+
+The nodeset operating point lands on the normal solution at every corner. That alone does not show that no other solution exists. With the planted patch tests/faults/vi_ref_self_biased.patch, which feeds the amplifier tail from a copy of the PB diodes, the zero_start bench on the schematic stays at zero current for the whole 3 us, but the nodeset operating point of the same netlist still converges to the normal solution, because ngspice lets the nodeset go after its first iterations. `tests/test_startup.py` holds both, the nodeset case as a listed miss, so the zero_start row carries the check of review R3. The drawn vi_ref leaves the zero-current state within 0.12 us at every corner.
+
+The slow power-up is a crossing outside CI (below, Slow power-up).
+
+### Slow power-up
+
+The powerup bench ran once outside CI with a 1 ms ramp, on the schematic of every cell (`signoff sim signoff/pwm800k.toml powerup --schematic --corner ss_wcs --at temp=-40 --at ramp=1m --at stop=1.006m`, run again by hand in its folder with the same parameters, 1 ns step). It took 1485 s of one core for 1.006 ms. FB follows VL within 1% from VDD = 1.32 V. CLK toggles without a break from VDD = 1.33 V, after one stray pair of edges at 0.83 to 0.89 V, and RAMP crosses the middle of VH and VL 386 times as they rise. With VDD at 3.3 V RAMP swings from 0.532 to 1.736 V at a period of 1.427 us, the untrimmed schematic period at that corner and temperature.
+
+The operating point at full supply that the bench takes as its reference (RST low) failed gmin and source stepping at -40 C and ended in ngspice's transient fallback with FB at -0.09 mV, so the post refused the run and the figures above were read from the waveform. The nodeset and zero_start benches at ss_wcs, tt and ff_bcs at -40 C on the schematic give the normal solution and a release from zero current within 0.10 us, so the block does not stay at the zero-current point of the fallback there; that point was not examined further. At 27 C the operating point of the powerup bench converges without the fallback at every corner.
+
+### Planted fault discharge_half_width
+
+tests/faults/discharge_half_width.patch halves the width of the I2 sink units in the sizes file (2.95 to 1.475 um). The fault's build writes the netlists and the layouts from it, and the faults check of the sign-off run extracts the top and runs the osc bench at each corner for the discharge_time row alone.
 
 ### Cost
 
