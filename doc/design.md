@@ -586,7 +586,7 @@ RAMP stops where a normal discharge stops, 40 to 57 mV under VL, and drifts by a
 
 ### Power-up
 
-The powerup bench (benches/powerup.sp) ramps VDD, VH and VL together from 0 V in 1 us, with RST low and every node at 0 V (uic), and runs to 7 us. `python3 -m kohtrim.powerup` compares FB, the top of the reference resistor, with its value in an operating point at full supply, finds the first two CLK edges after VDD has reached 3.3 V and the end of the first cycle whose peak and trough lie inside the ramp limits. The nodeset bench solves one operating point of two copies of the block, one from the default start and one with the follower gate and FB nodeset to 0 V and PB to VDD, and prints the ratio of their FB. The zero_start bench holds the same three nodes at zero current in the operating point of a transient with RST high and releases them.
+The powerup bench (benches/powerup.sp) ramps VDD, VH and VL together from 0 V in 1 us, with RST low and every node at 0 V (uic), and runs to 7 us. `python3 -m kohtrim.powerup` compares FB, the top of the reference resistor, with its value in an operating point at full supply with RST high, finds the first two CLK edges after VDD has reached 3.3 V and the end of the first cycle whose peak and trough lie inside the ramp limits. The nodeset bench solves one operating point of two copies of the block, one from the default start and one with the follower gate and FB nodeset to 0 V and PB to VDD, and prints the ratio of their FB. The zero_start bench holds the same three nodes at zero current in the operating point of a transient with RST high and releases them.
 
 | figure, from the start of the ramp | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bound |
 |---|---|---|---|---|---|---|---|---|
@@ -606,11 +606,11 @@ The slow power-up is a crossing outside CI (below, Slow power-up).
 
 The powerup bench ran once outside CI with a 1 ms ramp, on the schematic of every cell (`signoff sim signoff/pwm800k.toml powerup --schematic --corner ss_wcs --at temp=-40 --at ramp=1m --at stop=1.006m`, run again by hand in its folder with the same parameters, 1 ns step). It took 1485 s of one core for 1.006 ms. FB follows VL within 1% from VDD = 1.32 V. CLK toggles without a break from VDD = 1.33 V, after one stray pair of edges at 0.83 to 0.89 V, and RAMP crosses the middle of VH and VL 386 times as they rise. With VDD at 3.3 V RAMP swings from 0.532 to 1.736 V at a period of 1.427 us, the untrimmed schematic period at that corner and temperature.
 
-The operating point at full supply that the bench takes as its reference (RST low) failed gmin and source stepping at -40 C and ended in ngspice's transient fallback with FB at -0.09 mV, so the post refused the run and the figures above were read from the waveform. The nodeset and zero_start benches at ss_wcs, tt and ff_bcs at -40 C on the schematic give the normal solution and a release from zero current within 0.10 us, so the block does not stay at the zero-current point of the fallback there; that point was not examined further. At 27 C the operating point of the powerup bench converges without the fallback at every corner.
+The first version of the bench took its reference from an operating point with RST low, where the running loop has no steady state. On the schematic that operating point failed gmin and source stepping at tt and ss_wcs at 27 C and at ss_wcs at -40 C and 125 C, and ngspice's transient fallback ended with FB at about -0.1 mV, which the post refused. On the extracted top it converged at every corner at 27 C. The bench now takes that operating point with RST high and RAMP started 20 mV under VL, as the osc bench does, and it converges by gmin stepping on the schematic as well. The transient is the same, so the figures of the 1 ms run above were read from the waveform of the first version. The nodeset and zero_start benches at ss_wcs, tt and ff_bcs on the schematic, at -40 C and at 125 C, give the normal solution and a release from zero current within 0.10 us.
 
 ### Planted fault discharge_half_width
 
-tests/faults/discharge_half_width.patch halves the width of the I2 sink units in the sizes file (2.95 to 1.475 um). The fault's build writes the netlists and the layouts from it, and the faults check of the sign-off run extracts the top and runs the osc bench at each corner for the discharge_time row alone.
+tests/faults/discharge_half_width.patch halves the width of the I2 sink units in the sizes file (2.95 to 1.475 um). The fault's build writes the netlists and the layouts from it, and the faults check of the sign-off run extracts the top and runs the osc bench at each corner for the discharge_time row alone. In the faults check of this change (`signoff run signoff/pwm800k.toml --only faults`) the discharge took 0.211, 0.251, 0.175, 0.176, 0.250, 0.211 and 0.211 us at tt, ss_wcs, ff_bcs, ss_bcs, ff_wcs, sf and fs, 1.95 to 1.99 times the clean values above and outside the 0.13 us at every corner. `tests/test_faults.py` holds the patch to that one width and the netlists written from it to the sink devices of ramp_core.
 
 ### Cost
 
