@@ -567,7 +567,7 @@ The planted fault ramp_input_open starts the RAMP trunk at the run from ramp_cor
 
 ### RST on the whole block
 
-RST is a third input of the NOR that drives Q. Asserted mid-charge, it turns the I1 switch off and the I2 switch on, RAMP falls to VL, comp_low asserts S, and QB and with it DIS fall, so both switches stay off with RAMP just under VL. Asserted mid-discharge, the discharge goes on to VL and stops there in the same way. The osc bench holds RST for 2 us in both cases. On the extracted top, from the sign-off netlists of this change (`signoff sim signoff/pwm800k.toml osc -j 8`, 1 ns step):
+RST is a third input of the NOR that drives Q. Asserted mid-charge, it turns the I1 switch off and the I2 switch on, RAMP falls to VL, comp_low asserts S, and QB and with it DIS fall, so both switches stay off with RAMP just under VL. Asserted mid-discharge, the discharge goes on to VL and stops there in the same way. The osc bench holds RST for 2 us in both cases. On the extracted top, in the sign-off run of `.ci/run` on a clean clone at commit 112e439 (1 ns step):
 
 | figure | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bounds |
 |---|---|---|---|---|---|---|---|---|
@@ -586,17 +586,17 @@ RAMP stops where a normal discharge stops, 40 to 57 mV under VL, and drifts by a
 
 ### Power-up
 
-The powerup bench (benches/powerup.sp) ramps VDD, VH and VL together from 0 V in 1 us, with RST low and every node at 0 V (uic), and runs to 7 us. `python3 -m kohtrim.powerup` compares FB, the top of the reference resistor, with its value in an operating point at full supply with RST high, finds the first two CLK edges after VDD has reached 3.3 V and the end of the first cycle whose peak and trough lie inside the ramp limits. The nodeset bench solves one operating point of two copies of the block, one from the default start and one with the follower gate and FB nodeset to 0 V and PB to VDD, and prints the ratio of their FB. The zero_start bench holds the same three nodes at zero current in the operating point of a transient with RST high and releases them.
+The powerup bench (benches/powerup.sp) ramps VDD, VH and VL together from 0 V in 1 us, with RST low and every node at 0 V (uic), and runs to 7 us. `python3 -m kohtrim.powerup` compares FB, the top of the reference resistor, with its value in an operating point at full supply with RST high, finds the first two CLK edges after VDD has reached 3.3 V and the end of the first cycle whose peak and trough lie inside the ramp limits. The nodeset bench solves one operating point of two copies of the block, one from the default start and one with the follower gate and FB nodeset to 0 V and PB to VDD, and prints the ratio of their FB. The zero_start bench holds the same three nodes at zero current in the operating point of a transient with RST high and releases them. The figures are from the same sign-off run at 112e439.
 
 | figure, from the start of the ramp | tt | ss_wcs | ff_bcs | ss_bcs | ff_wcs | sf | fs | bound |
 |---|---|---|---|---|---|---|---|---|
-| reference within 2% for good (us) | 0.977 | 0.976 | 0.976 | 0.977 | 0.976 | 0.976 | 0.977 | 2 |
-| CLK has risen and fallen (us) | 3.558 | 4.038 | 3.115 | 3.229 | 3.899 | 3.567 | 3.551 | 5 |
-| first cycle inside the ramp limits (us) | 3.664 | 4.165 | 3.203 | 3.319 | 4.024 | 3.674 | 3.658 | 6 |
+| reference within 2% for good (us) | 0.977 | 0.976 | 0.977 | 0.976 | 0.977 | 0.977 | 0.977 | 2 |
+| CLK has risen and fallen (us) | 3.545 | 4.023 | 3.103 | 3.217 | 3.885 | 3.554 | 3.538 | 5 |
+| first cycle inside the ramp limits (us) | 3.651 | 4.150 | 3.191 | 3.307 | 4.010 | 3.661 | 3.644 | 6 |
 | nodeset FB against the default FB | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 0.99 to 1.01 |
 | reference released from zero current (us) | 0.100 | 0.114 | 0.088 | 0.095 | 0.104 | 0.100 | 0.101 | 2 |
 
-The reference is up as soon as the supply is. The loop is slower to start. CLK follows VDD up in the charge state, and 31 to 116 ns after VDD passes 1.65 V the latch resets, so CLK carries one pulse before VDD reaches 2.1 V. Then RAMP is below VL, so S is high and QB low, and Q can stay low with RST low only while R is high. CLK stays low until 1.77 to 2.13 us, with both switches off and RAMP at about 0.1 V, so comp_high holds R for about 1 us after the supply is up. We did not trace why. The first charge then runs from 0.1 V and takes about 1.4 times a normal one, and the first cycle inside the limits ends at 3.2 to 4.2 us. The bounds of 5 and 6 us are four and about five trimmed periods, and a stalled start misses them.
+The reference is up as soon as the supply is. The loop is slower to start. CLK follows VDD up in the charge state, and 31 to 119 ns after VDD passes 1.65 V the latch resets, so CLK carries one pulse before VDD reaches 2.1 V. Then RAMP is below VL, so S is high and QB low, and Q can stay low with RST low only while R is high. CLK stays low until 1.77 to 2.13 us, with both switches off and RAMP at 0.11 to 0.13 V, so comp_high holds R for about 1 us after the supply is up. We did not trace why. The first charge then runs from there and takes about 1.4 times a normal one, and the first cycle inside the limits ends at 3.2 to 4.2 us. The bounds of 5 and 6 us are four and about five trimmed periods, and a stalled start misses them.
 
 The nodeset operating point lands on the normal solution at every corner. That alone does not show that no other solution exists. With the planted patch tests/faults/vi_ref_self_biased.patch, which feeds the amplifier tail from a copy of the PB diodes, the zero_start bench on the schematic stays at zero current for the whole 3 us, but the nodeset operating point of the same netlist still converges to the normal solution, because ngspice lets the nodeset go after its first iterations. `tests/test_startup.py` holds both, the nodeset case as a listed miss, so the zero_start row carries the check of review R3. The drawn vi_ref leaves the zero-current state within 0.12 us at every corner.
 
