@@ -16,7 +16,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - Seven corners of four benches that each trim again come to about 200 extracted transients, which is more simulation than CI has on two cores.
      - serious
      - One osc bench trims once for each corner and reuses the code, the code is predicted from a period model, the SciPy settle stays out of CI, and every stage has a time budget.
-     - ``.ci/run`` prints the wall time of each stage (the sizes check among them) and the ngspice run count now, and the sizing tool prints the runs and wall time of each step. One osc transient of 3.4 us on the extracted top took 89 s on one core (26 s a simulated microsecond), over the 20 s asked for a 4 us run; it is timed in doc/design.md (Top cell, Cost), and the run count of the later trimmed benches is to be cut first.
+     - ``.ci/run`` prints the wall time of each stage (the sizes check among them) and the ngspice run count now, and the sizing tool prints the runs and wall time of each step. One osc transient of 3.4 us on the extracted top took 89 s on one core (26 s a simulated microsecond), over the 20 s asked for a 4 us run; it is timed in doc/design.md (Top cell, Cost), and the run count of the later trimmed benches is to be cut first. With the RST holds, the power-up benches and the I2 fault, ``.ci/run`` took 55 min 33 s on 2 cores, and the faults stage passed its 10 minutes; the proposed cut is in the same section.
    * - R2
      - An optimiser stop in CI can round widths to other grid points on another machine, so CI would sign off netlists that differ from the committed ones.
      - serious
@@ -26,7 +26,7 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
      - With the reference amplifier biased from its own output, zero current is a valid solution at power-up, and no bench starts from 0 V.
      - serious
      - The amplifier tail is fed from its own rppd resistor to VDD. A power-up bench starts every node at 0 V, and a nodeset operating point looks for a second solution.
-     - The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD, and the drawn vi_ref keeps it. The row ``vi_ref_powerup`` (``benches/vi_ref.sp``) powers the extracted cell up from 0 V. On the extracted top at all seven corners, the powerup bench (``benches/powerup.sp``) ramps VDD, VH and VL together from 0 V in 1 us with every node at 0 V, and its rows ``powerup_reference``, ``powerup_clk`` and ``powerup_cycle`` hold the reference within 2% by 2 us, CLK risen and fallen by 5 us and the first cycle inside the ramp limits by 6 us. The row ``powerup_second_solution`` (``benches/nodeset.sp``) compares an operating point nodeset to zero current with the default one. That search alone missed the zero-current state of a planted self-biased vi_ref (``tests/faults/vi_ref_self_biased.patch``), so the row ``powerup_zero_start`` (``benches/zero_start.sp``) holds the reference at zero current in an operating point and releases it; the planted netlist stays at zero there. ``tests/test_startup.py`` runs both benches on the clean and the planted schematic, the nodeset case as a listed miss. The 1 ms power-up ran once outside CI (doc/design.md, Top cell, Slow power-up); the crossings at -40 C and 125 C stay listed in ``open:study:corner_crossings``.
+     - The vi_ref netlist that the sizing tool writes feeds the amplifier tail from its own rppd resistor (XRT) to VDD, and the drawn vi_ref keeps it. The row ``vi_ref_powerup`` (``benches/vi_ref.sp``) powers the extracted cell up from 0 V. On the extracted top at all seven corners, the powerup bench (``benches/powerup.sp``) ramps VDD, VH and VL together from 0 V in 1 us with every node at 0 V, and its rows ``powerup_reference``, ``powerup_clk`` and ``powerup_cycle`` hold the reference within 2% by 2 us, CLK risen and fallen by 5 us and the first cycle inside the ramp limits by 6 us. The row ``powerup_second_solution`` (``benches/nodeset.sp``) compares an operating point nodeset to zero current with the default one. That search alone missed the zero-current state of a planted self-biased vi_ref (``tests/faults/vi_ref_self_biased.patch``), so the row ``powerup_zero_start`` (``benches/zero_start.sp``) holds the reference at zero current in an operating point and releases it; the planted netlist stays at zero there. ``tests/test_startup.py`` runs both benches on the clean and the planted schematic, the nodeset case as a listed miss. The 1 ms power-up ran outside CI at ss_wcs, at -40 C and at 125 C, on the schematic (doc/design.md, Top cell, Slow power-up); on the extracted top it stays listed in ``open:study:corner_crossings``.
    * - R4
      - The discharge-end delay lengthens the period 12.5 times over, so slow comparators push the slow corner past code 31.
      - serious
@@ -128,7 +128,7 @@ Four findings of the review of the change that followed the first whole oscillat
      - At 15 to 17 s of one core for each simulated microsecond, seven corners of six trim searches and runs, searches for the two fixed dies and a search for the I2 half-width fault came to 61 to 67 minutes of CI.
      - serious
      - The trim searches run outside CI and commit their codes, CI runs the committed code and its neighbour, the I2 fault is caught by the one osc transient at each corner, and the top with the DAC is timed on 2 cores before the trimmed benches are written.
-     - In part. The osc bench (``benches/osc.sp``) runs one transient of 3.4 us at each corner on the extracted top, and the closing note of each landing that adds a bench gives the 2-core ``.ci/run`` time (17 min 54 s with the extracted top, doc/design.md, Top cell, Cost). The trim, the bracket bench and the fault come with later stages (``open:kohtrim:trim``, ``open:fault:discharge_half_width``).
+     - In part. The osc bench (``benches/osc.sp``) runs one transient at each corner on the extracted top, now 11.0 to 11.7 us with its two RST holds, and the closing note of each landing that adds a bench gives the 2-core ``.ci/run`` time (doc/design.md, Top cell, Cost). The planted fault ``discharge_half_width`` is caught by that one transient at each corner in the faults check: the discharge takes 0.175 to 0.251 us against 0.13 us. The trim and the bracket bench come with later stages (``open:kohtrim:trim``).
    * - E2
      - With RST released at 0.2 us, a run to 3.0 or 3.2 us holds one period interval, not two, and the period row has 0.27% of margin after the trim.
      - serious

@@ -34,7 +34,7 @@ Run the unit tests and the whole sign-off:
 
     make check
 
-`make check` runs `pytest` on tests/ and then `signoff run signoff/pwm800k.toml`. It takes about 7 minutes on 8 cores and 17 minutes on 2 (2 and 15 of them in signoff). Only a last line of `SIGNOFF PASS` is signed off. The verdict stays `SIGNOFF OPEN` until signoff/pending is empty. That file lists every row, cell, fault, check and view that is not built or not met yet (the trim DAC, the rows that need it, and the rows still missed), and `SIGNOFF OPEN` means that everything that failed is on it. The `rebuilt` check holds the committed netlists in netlist/pwm800k equal to the ones just built, byte for byte.
+`make check` runs `pytest` on tests/ and then `signoff run signoff/pwm800k.toml`. It takes about 21 minutes on 8 cores and 52 minutes on 2 (19 and 50 of them in signoff). Only a last line of `SIGNOFF PASS` is signed off. The verdict stays `SIGNOFF OPEN` until signoff/pending is empty. That file lists every row, cell, fault, check and view that is not built or not met yet (the trim DAC, the rows that need it, and the rows still missed), and `SIGNOFF OPEN` means that everything that failed is on it. The `rebuilt` check holds the committed netlists in netlist/pwm800k equal to the ones just built, byte for byte.
 
 `WORKERS=N` caps the ngspice runs of both the sizing tool and signoff, for example `make check WORKERS=2`. Without it both take every core that the process may run on, so `taskset -c 0,1 make check` caps them as well.
 

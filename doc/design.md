@@ -429,7 +429,7 @@ Cold, as the plan's headroom table asks, sink, cascode and switch keep 0.158 V a
 
 ## Whole oscillator
 
-The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high from the operating point, in which an initial condition holds RAMP 20 mV under VL, and falls at 0.2 us. It rises again 450 ns into the first charge and stays high for 2 us. After the second release the oscillator runs freely until the first discharge after 6 us, and 35 ns into that discharge RST is held high for another 2 us. The run stops 2.6 us after the last release, at 11.4 us at tt. The transient uses Gear steps, reltol 1e-4 and a 1 ns maximum step (Simulation settings). The deck measures the period between the second and third rising edges of CLK at VDD/2 after the first hold and writes RAMP, CLK, DIS, CHGB, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder, with the holds shaded.
+The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high from the operating point, in which an initial condition holds RAMP 20 mV under VL, and falls at 0.2 us. It rises again 450 ns into the first charge and stays high for 2 us. After the second release the oscillator runs freely until the first discharge after 6 us, and 35 ns into that discharge RST is held high for another 2 us. The run stops 2.6 us after the last release, at 11.0 us at tt and 11.7 us at ss_wcs. The transient uses Gear steps, reltol 1e-4 and a 1 ns maximum step (Simulation settings). The deck measures the period between the second and third rising edges of CLK at VDD/2 after the first hold and writes RAMP, CLK, DIS, CHGB, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder, with the holds shaded.
 
 The cycle figures come from the stretch after a release that holds the most rising crossings of RAMP, which is the one between the two holds. Each hold figure is the worse of the two holds, and first_cycle_us is the longer of the two first cycles.
 
@@ -600,13 +600,24 @@ The reference is up as soon as the supply is. The loop is slower to start. CLK f
 
 The nodeset operating point lands on the normal solution at every corner. That alone does not show that no other solution exists. With the planted patch tests/faults/vi_ref_self_biased.patch, which feeds the amplifier tail from a copy of the PB diodes, the zero_start bench on the schematic stays at zero current for the whole 3 us, but the nodeset operating point of the same netlist still converges to the normal solution, because ngspice lets the nodeset go after its first iterations. `tests/test_startup.py` holds both, the nodeset case as a listed miss, so the zero_start row carries the check of review R3. The drawn vi_ref leaves the zero-current state within 0.12 us at every corner.
 
-The slow power-up is a crossing outside CI (below, Slow power-up).
+The slow power-up is a crossing outside CI (Slow power-up).
 
 ### Slow power-up
 
-The powerup bench ran once outside CI with a 1 ms ramp, on the schematic of every cell (`signoff sim signoff/pwm800k.toml powerup --schematic --corner ss_wcs --at temp=-40 --at ramp=1m --at stop=1.006m`, run again by hand in its folder with the same parameters, 1 ns step). It took 1485 s of one core for 1.006 ms. FB follows VL within 1% from VDD = 1.32 V. CLK toggles without a break from VDD = 1.33 V, after one stray pair of edges at 0.83 to 0.89 V, and RAMP crosses the middle of VH and VL 386 times as they rise. With VDD at 3.3 V RAMP swings from 0.532 to 1.736 V at a period of 1.427 us, the untrimmed schematic period at that corner and temperature.
+The powerup bench ran outside CI with a 1 ms ramp at ss_wcs, at -40 C and at 125 C, on the schematic of every cell (`signoff sim signoff/pwm800k.toml powerup --schematic --corner ss_wcs --at temp=-40 --at ramp=1m --at stop=1.006m`, and the same at 125 C, each run again by hand in its folder with the same parameters, 1 ns step). They took 1485 s and 2112 s of one core for 1.006 ms; the second ran past signoff's 30-minute time-out.
 
-The first version of the bench took its reference from an operating point with RST low, where the running loop has no steady state. On the schematic that operating point failed gmin and source stepping at tt and ss_wcs at 27 C and at ss_wcs at -40 C and 125 C, and ngspice's transient fallback ended with FB at about -0.1 mV, which the post refused. On the extracted top it converged at every corner at 27 C. The bench now takes that operating point with RST high and RAMP started 20 mV under VL, as the osc bench does, and it converges by gmin stepping on the schematic as well. The transient is the same, so the figures of the 1 ms run above were read from the waveform of the first version. The nodeset and zero_start benches at ss_wcs, tt and ff_bcs on the schematic, at -40 C and at 125 C, give the normal solution and a release from zero current within 0.10 us.
+| figure | -40 C | 125 C |
+|---|---|---|
+| FB within 1% of VL from VDD (V) | 1.32 | 1.56 |
+| CLK toggles without a break from VDD (V) | 1.33 | 1.53 |
+| stray CLK edges before that, at VDD (V) | 0.83 and 0.89 | 0.59 and 0.65 |
+| rising crossings of RAMP about the middle of VH and VL | 386 | 349 |
+| RAMP with VDD at 3.3 V (V) | 0.532 to 1.736 | 0.533 to 1.739 |
+| untrimmed schematic period at the end (us) | 1.427 | 1.479 |
+
+The block starts during the slow ramp at both temperatures and runs inside the ramp limits once VDD is up.
+
+The first version of the bench took its reference from an operating point with RST low, where the running loop has no steady state. On the schematic that operating point failed gmin and source stepping at tt and ss_wcs at 27 C and at ss_wcs at -40 C and 125 C, and ngspice's transient fallback ended with FB at about -0.1 mV, which the post refused. On the extracted top it converged at every corner at 27 C. The bench now takes that operating point with RST high and RAMP started 20 mV under VL, as the osc bench does, and it converges by gmin stepping on the schematic as well. The transient is the same, so the figures of the 1 ms runs above were read by hand from waveforms of the first version. The nodeset and zero_start benches at ss_wcs, tt and ff_bcs on the schematic, at -40 C and at 125 C, give the normal solution and a release from zero current within 0.10 us.
 
 ### Planted fault discharge_half_width
 
@@ -614,18 +625,21 @@ tests/faults/discharge_half_width.patch halves the width of the I2 sink units in
 
 ### Cost
 
-One osc transient of 3.4 us at tt on the extracted top, one ngspice thread on one otherwise idle core, took 89 s (26 s for each simulated microsecond, 38 MB). The extracted cells under the schematic top took 22 s a microsecond and the schematic 6.8 s. In the sign-off run the seven corners run at once on 8 cores in about 130 s.
+One osc transient of 3.4 us at tt on the extracted top, one ngspice thread on one otherwise idle core, took 89 s with a 0.5 ns step (26 s for each simulated microsecond, 38 MB). The extracted cells under the schematic top took 22 s a microsecond and the schematic 6.8 s.
 
-The plan's figure was 15 s a microsecond and its review asked 20 s for one extracted transient of 4 us. At 26 s the seven osc transients take 620 s of one core, and the plan's stage of osc, bracket, line and drift runs (7 corners of 2 x 3.4 + 4 x 2.2 us) would take about 24 minutes on 2 cores against its 18 minutes. That stage comes with the trim, and its run count is to be cut first.
+The osc bench with its two RST holds runs 11.0 to 11.7 us with a 1 ns step. In the 2-core run below, two runs at a time, one osc transient took 159 to 193 s (about 15 s a microsecond), one powerup transient of 7 us 87 to 98 s, one zero_start transient of 3 us about 30 s and one nodeset operating point 5 to 9 s. The faults check runs the osc bench again at each corner on the top built with the half-width sink, one run at a time on 2 cores.
 
-The whole `.ci/run` of a clean clone at commit 83b6a38, pinned to 2 cores (`taskset -c 0,1`), with an empty HOME, took 17 min 54 s, with 62 ngspice runs in the sizes check and 183 in the sign-off run:
+The whole `.ci/run` of a clean clone at commit 418e445, pinned to 2 cores (`taskset -c 0,1`), with an empty HOME, took 55 min 33 s, with 62 ngspice runs in the sizes check and 211 in the sign-off run. A single-thread ngspice run on another core (the slow power-up at 125 C) ran beside it for its first 15 minutes.
 
-| stage | 2 cores | plan's budget |
-|---|---|---|
-| installs | 1 s | 2 min |
-| sizes check, netlists, layouts | 59 s (sizes check 42 s) | 3 min |
-| unit tests | 121 s | 3 min |
-| sign-off: DRC, LVS and extraction of seven cells | about 3 min, beside the benches | 6 min |
-| sign-off: cell benches and the osc bench at seven corners | 864 s for the spec check | 8 + 18 min |
-| sign-off: faults | 27 s | 10 min |
-| whole run | 1074 s | 55 min |
+| stage | 2 cores | before this change (83b6a38) | plan's budget |
+|---|---|---|---|
+| installs | 2 s | 1 s | 2 min |
+| sizes check, netlists, layouts | 91 s (sizes check 73 s) | 59 s | 3 min |
+| variant sizes check (pwm500k) | 115 s | | |
+| unit tests | 135 s | 121 s | 3 min |
+| sign-off: DRC, LVS and extraction of seven cells | 64 s | about 3 min, beside the benches | 6 min |
+| sign-off: cell benches, osc, powerup, nodeset and zero_start at seven corners | 1547 s | 864 s | 8 + 18 min |
+| sign-off: faults | 1442 s | 27 s | 10 min |
+| whole run | 3333 s | 1074 s | 55 min |
+
+The run stays inside the 60 minutes, but it leaves 4.5 minutes in hand, not the 6 of the plan, and the faults stage passes its budget by 14 minutes, because the I2 fault runs the whole 11 us osc bench at every corner. The cut we propose for the next landing is to move the mid-discharge hold into a bench of its own, so that the osc bench, which the fault runs, ends after the mid-charge hold and two whole cycles (about 6.5 us); by our estimate that saves about 9 minutes on 2 cores. It was not made here. The same `.ci/run` on 8 cores took 1381 s at commit 112e439 (sign-off 1121 s, of which spec 482 s and faults 639 s).
