@@ -3,11 +3,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kohtrim.powerup import reference as settling  # noqa: E402
 from kohtrim.waves import WaveError, Waves  # noqa: E402
 
-# LIMITS IN PERCENT OF THE OPERATING POINT
-START_LIMIT = 1
-SETTLED_LIMIT = 2
+START_LIMIT = 1  # % of the operating point
 
 
 def powerup(waves):
@@ -18,12 +17,10 @@ def powerup(waves):
         raise WaveError(f"{waves.name}: the operating-point current must be one positive value, not {final:g}")
     if abs(reference[0]) > START_LIMIT / 100 * final:
         raise WaveError(f"{waves.name}: the run starts at {reference[0]:g} uA, not from 0 V on every node")
-    errors = [abs(value / final - 1) * 100 for value in reference]
-    outside = [index for index, error in enumerate(errors) if error >= SETTLED_LIMIT]
-    settled = errors[-1] < SETTLED_LIMIT
-    figures = {"powerup_ok": int(settled), "powerup_error_pct": errors[-1]}
-    if settled:
-        figures["powerup_settle_us"] = waves.time[outside[-1] + 1] * 1e6
+    found, _ = settling(waves.time, reference, final)
+    figures = {"powerup_ok": int("reference_us" in found), "powerup_error_pct": found["reference_error_pct"]}
+    if "reference_us" in found:
+        figures["powerup_settle_us"] = found["reference_us"]
     return figures
 
 

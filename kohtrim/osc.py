@@ -4,6 +4,7 @@ import os
 import sys
 import tomllib
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
@@ -49,11 +50,11 @@ class Transient:
     def release(self):
         return self.releases[0]
 
-    @property
+    @cached_property
     def releases(self):
         return crossings(self.time, self.rst, self.vdd / 2, False)
 
-    @property
+    @cached_property
     def holds(self):
         """(RST rising, RST falling) of each hold; a hold still on at the end of the run fails."""
         found = []
