@@ -40,8 +40,8 @@ The findings R1 to R8 of the design review of the plan, each with the case that 
    * - R6
      - RST pulled RAMP to 0 V, so the first charge ran to 1.74 us and the state of the switches with S and R both high was undefined.
      - moderate
-     - The I1 switch is driven from Q and the I2 switch from QB, so with S and R both high under RST both switches are off and RAMP stays near VL.
-     - The rs_latch rows in ``signoff/pwm800k.toml`` (``benches/rs_latch.sp``): both drives off with S and R high under RST, RST asserted mid-charge and mid-discharge, and release into a charge. On the extracted top the osc bench holds RST for 2 us from mid-charge and from mid-discharge at every corner, and the rows ``rst_settle``, ``rst_edges``, ``rst_switches_off``, ``rst_ramp_under_vl``, ``rst_ramp_depth`` and ``rst_supply`` hold RAMP at VL with both switches off; the stretch row ``first_cycle`` takes the longer first cycle after the two releases, 1.05 to 1.52 us untrimmed. ``tests/test_kohtrim_osc.py`` holds the hold figures on made-up runs.
+     - The I1 switch is driven from Q and the I2 switch from QB, so with S and R both high under RST both switches are off. RST asserted while the block runs leaves RAMP just under VL. Held from power-up, it leaves RAMP near VSS, and the first charge after that release takes about 1.4 times a normal one.
+     - The rs_latch rows in ``signoff/pwm800k.toml`` (``benches/rs_latch.sp``): both drives off with S and R high under RST, RST asserted mid-charge and mid-discharge, and release into a charge. On the extracted top the osc bench holds RST for 2 us from mid-charge and from mid-discharge at every corner, and the rows ``rst_settle``, ``rst_edges``, ``rst_switches_off``, ``rst_ramp_under_vl``, ``rst_ramp_depth`` and ``rst_supply`` hold RAMP at VL with both switches off; the stretch row ``first_cycle`` takes the longer first cycle after the two releases, 1.05 to 1.52 us untrimmed. No bench releases RST held from power-up (design notes, Top cell, RST on the whole block). ``tests/test_kohtrim_osc.py`` holds the hold figures on made-up runs.
    * - R7
      - At ss_wcs and 125 C the comparators are 30 to 40% slower, and the ramp reaches the upper limit, but the crossing list paired slow only with cold.
      - moderate
@@ -187,3 +187,21 @@ Two faults found in the schematic transients of the sizing tool's settle.
      - moderate
      - The tool's oscillator deck uses Gear steps with reltol 1e-4.
      - Every transient of the tool fails the step that ran it when ngspice stops; 17 runs of the settle and 3 of the prediction ran in the committed ``make size``.
+
+Found on the ports of the top cell
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Kickback through a series resistance on VH and VL can widen the ramp past its limit.
+     - moderate
+     - README and design notes require low-impedance sources.
+     - Documents only. No bench adds that resistance.

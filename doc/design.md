@@ -429,7 +429,7 @@ Cold, as the plan's headroom table asks, sink, cascode and switch keep 0.158 V a
 
 ## Whole oscillator
 
-The osc bench (benches/osc.sp) runs pwm800k_osc with ideal VH and VL, 50 fF on RAMP and 100 fF on CLK. RST is high from the operating point, in which an initial condition holds RAMP 20 mV under VL, and falls at 0.2 us. It rises again 450 ns into the first charge and stays high for 2 us. After the second release the oscillator runs freely until the first discharge after 6 us, and 35 ns into that discharge RST is held high for another 2 us. The run stops 2.6 us after the last release, at 11.0 us at tt and 11.7 us at ss_wcs. The transient uses Gear steps, reltol 1e-4 and a 1 ns maximum step (Simulation settings). The deck measures the period between the second and third rising edges of CLK at VDD/2 after the first hold and writes RAMP, CLK, DIS, CHGB, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder, with the holds shaded.
+The osc bench (benches/osc.sp) runs pwm800k_osc with VH and VL from ideal sources, 50 fF on RAMP and 100 fF on CLK. In use, VH and VL must come from low-impedance sources (Top cell, Ports). RST is high from the operating point, in which an initial condition holds RAMP 20 mV under VL, and falls at 0.2 us. It rises again 450 ns into the first charge and stays high for 2 us. After the second release the oscillator runs freely until the first discharge after 6 us, and 35 ns into that discharge RST is held high for another 2 us. The run stops 2.6 us after the last release, at 11.0 us at tt and 11.7 us at ss_wcs. The transient uses Gear steps, reltol 1e-4 and a 1 ns maximum step (Simulation settings). The deck measures the period between the second and third rising edges of CLK at VDD/2 after the first hold and writes RAMP, CLK, DIS, CHGB, the supply current, the levels and RST to an ASCII raw file. `python3 -m kohtrim.osc` reads that file, prints the figures below and draws RAMP, CLK and DIS to osc.png in the run folder, with the holds shaded.
 
 The cycle figures come from the stretch after a release that holds the most rising crossings of RAMP, which is the one between the two holds. Each hold figure is the worse of the two holds, and first_cycle_us is the longer of the two first cycles.
 
@@ -499,6 +499,19 @@ One osc transient of 3.4 us at tt, with one ngspice thread pinned to one core (`
 ## Top cell
 
 pwm800k_osc is drawn by layout/top.py from the layouts of the six cells, placed whole, and the master row and every wire between the cells are drawn in the top itself. The script reads the port order of each cell from its netlist, so each wire carries the net name of the top's netlist, and it refuses a netlist that places other cells or holds other master devices. LVS flattens the top and takes only the top's own labels, so every port is labelled once in the top and no cell is a black box.
+
+### Ports
+
+| port | job | bench drive or load |
+|---|---|---|
+| VDD, VSS | supply and ground | ideal sources |
+| VH | upper trip level, gate of the comp_high input pair | ideal source, 1.72 V |
+| VL | lower trip level, gate of the comp_low input pair and of the vi_ref amplifier, which forces it across the reference resistor | ideal source, 0.57 V |
+| RST | high forces Q low, so both switches are off once comp_low asserts S | ideal source |
+| RAMP | top plate of the tiles | 50 fF |
+| CLK | Q buffered | 100 fF |
+
+VH and VL draw no DC current, but they must be driven from low-impedance sources, buffered or decoupled at the block, as the benches drive them from ideal sources. A series resistance lets the kickback of the comparators move the trip points, which widens the ramp. With ideal sources the ramp keeps only 7 mV to its limit at ss_bcs (Extracted top at the seven corners), so a small resistance can take it past the limit. No bench here drives VH or VL through a resistance.
 
 ### Floorplan
 
@@ -583,6 +596,8 @@ RST is a third input of the NOR that drives Q. Asserted mid-charge, it turns the
 | supply (uA) | 52.4 | 47.2 | 58.8 | 58.3 | 47.7 | 52.4 | 52.4 | 80 |
 
 RAMP stops where a normal discharge stops, 40 to 57 mV under VL, and drifts by about 2 mV over the 2 us. The bound of 92 mV is the room that the ramp row leaves under VL (VH less 1.242 V), so the first charge after the release starts inside the trough window and the first cycle is a normal one. It is 12 to 15 ns (0.9 to 1.2%) longer than the settled period, which we did not trace; the held level lies 1 to 3 mV above the trough of a running cycle at tt, so it does not explain it. While held, the block draws 3.2 to 4.8 uA less than when it runs. The figures of the running oscillator agree with those of the bench before the holds (Extracted top at the seven corners) within 0.05% of the period and 0.6 ns of the discharge time.
+
+This holds for RST asserted while the block runs. Held high from power-up, RST keeps Q low from the start, so the block never charges and RAMP never reaches VL. Once comp_low asserts S, both switches are off and RAMP rests near VSS, where the supply ramp left it. The powerup bench finds the same state with RST low, with RAMP at 0.11 to 0.13 V (Power-up). The first charge after such a release starts from there and takes about 1.4 times a normal one, as in Power-up. The first-cycle figures in these notes are for releases with RAMP just under VL, after RST asserted while running or from the initial condition of the osc bench. No bench here releases RST held from power-up, so the first_cycle row does not cover that case.
 
 ### Power-up
 
