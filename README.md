@@ -2,7 +2,7 @@
 
 kohtrim sizes, draws and signs off the trimmed ramp oscillator that clocks the PWM loop of a boost converter on IHP SG13G2. The oscillator is built from the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), rppd and cap_cmim. A PMOS source charges the ramp capacitor to VH, an NMOS sink discharges it to VL, two comparators drive a NOR RS latch with RST, and both currents mirror one master current set by a 5-bit trim DAC. The first configuration is pwm800k (800 kHz).
 
-The sizing tool (`python -m kohtrim`) turns a configuration into the sizes file and the netlists of every cell. The cells drawn so far are comp_high, comp_low, rs_latch, ramp_core, cap_array and vi_ref, and the top cell pwm800k_osc, which places them with a fixed master current in place of the trim DAC. VH and VL are gate inputs and draw no DC current, but they must be driven from low-impedance sources, buffered or decoupled at the block, as the benches drive them from ideal sources. Through a series resistance the comparators' kickback moves the trip points and can widen the ramp past its limit. The trim DAC is not built yet. pwm500k (500 kHz) is the first variant. It is sized and has its netlists, but it is not drawn or signed off. The design notes are in doc/design.md, the prediction tables in doc/prediction/ and the design review table in doc/design_review.rst.
+The sizing tool (`python -m kohtrim`) turns a configuration into the sizes file and the netlists of every cell. The cells drawn so far are comp_high, comp_low, rs_latch, ramp_core, cap_array and vi_ref, and the top cell pwm800k_osc, which places them with a fixed master current in place of the trim DAC (not built yet). VH and VL, the trip levels of pwm800k_osc, are gate inputs and draw no DC current, but they must be driven from low-impedance sources, buffered or decoupled at the block, as the benches drive them from ideal sources. Through a series resistance the comparators' kickback moves the trip points and can widen the ramp past its limit. pwm500k (500 kHz) is the first variant. It is sized and has its netlists, but it is not drawn or signed off. The design notes are in doc/design.md, the prediction tables in doc/prediction/ and the design review table in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
