@@ -597,7 +597,7 @@ RST is a third input of the NOR that drives Q. Asserted mid-charge, it turns the
 
 RAMP stops where a normal discharge stops, 40 to 57 mV under VL, and drifts by about 2 mV over the 2 us. The bound of 92 mV is the room that the ramp row leaves under VL (VH less 1.242 V), so the first charge after the release starts inside the trough window and the first cycle is a normal one. It is 12 to 15 ns (0.9 to 1.2%) longer than the settled period, which we did not trace; the held level lies 1 to 3 mV above the trough of a running cycle at tt, so it does not explain it. While held, the block draws 3.2 to 4.8 uA less than when it runs. The figures of the running oscillator agree with those of the bench before the holds (Extracted top at the seven corners) within 0.05% of the period and 0.6 ns of the discharge time.
 
-This holds for RST asserted while the block runs. Held high from power-up, RST keeps Q low from the start, so the block never charges and RAMP never reaches VL. Once comp_low asserts S, both switches are off and RAMP rests near VSS, where the supply ramp left it. The powerup bench finds the same state with RST low, with RAMP at 0.11 to 0.13 V (Power-up). The first charge after such a release starts from there and takes about 1.4 times a normal one, as in Power-up. The first-cycle figures in these notes are for releases with RAMP just under VL, after RST asserted while running or from the initial condition of the osc bench. No bench here releases RST held from power-up, so the first_cycle row does not cover that case.
+This holds for RST asserted while the block runs. Held high from power-up, RST keeps Q low from the start, so the block never charges and RAMP never reaches VL. Once comp_low asserts S, both switches are off and RAMP rests near VSS, where the supply ramp left it. The powerup bench finds the same state with RST low, RAMP at 0.11 to 0.13 V and a first charge from there of about 1.4 normal ones (Power-up). A release of RST held from power-up starts its first charge from the same place. The first-cycle figures in these notes are for releases with RAMP just under VL, after RST asserted while running or from the initial condition of the osc bench. No bench here releases RST held from power-up, so the first_cycle row does not cover that case.
 
 ### Power-up
 
